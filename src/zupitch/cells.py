@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------------------------
+# cells.py: build a slice and its views
+# ----------------------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+from zupitch import logic, sizing, stick, views
+from zupitch.errors import InputError, ToolError
+from zupitch.units import parse_value
+
+ROOT = Path(__file__).resolve().parents[2]
+SLICE_MACRO = ROOT / "klayout" / "zu_slice.rb"
+CALIB_DIR = ROOT / "tech" / "calib"
+RECIPES = ROOT / "cells"
+
+GATES = {
+    "inv":   "!A",
+    "nand2": "!(A*B)",
+    "nor2":  "!(A+B)",
+    "aoi21": "!(A1*A2+B1)",
+    "aoi22": "!(A1*A2+B1*B2)",
+    "oai21": "!((A1+A2)*B1)",
+    "oai22": "!((A1+A2)*(B1+B2))",
+}
+
+KLAYOUT_TIMEOUT = 300
+
+
+def calibration(corner):
+    path = CALIB_DIR / f"{corner}.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+        return data["rn0_ohm"], data["rp0_ohm"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as exc:
+        raise InputError(f"calibration {path}: {exc}; run zupitch calib --corner {corner}") from None
+
+
+def recipe(name):
+    """A library cell's recipe, or a bare gate of the GATES table."""
+    path = RECIPES / name / "recipe.toml"
+    if path.exists():
+        data = tomllib.loads(path.read_text())
+        return data
+    if name in GATES:
+        return {"gate": name}
+    raise InputError(f"cell {name}: no recipe in cells/{name} and not one of {' '.join(GATES)}")
+
+
+# ----------------------------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------------------------
+
+def draw(stick_path, gds_path, log_path):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise ToolError("klayout not found on PATH")
+    command = [klayout, "-b", "-r", str(SLICE_MACRO), "-rd", f"stick={stick_path}", "-rd", f"gds={gds_path}"]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ToolError("klayout timed out", log=log_path) from None
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not gds_path.exists():
+        raise ToolError(f"klayout failed drawing {gds_path.name}", log=log_path)
+
+
+def _replace(folder, target):
+    """Move a finished folder into place, so a failure leaves the previous result whole."""
+    if target.exists():
+        old = target.with_name(target.name + ".old")
+        shutil.rmtree(old, ignore_errors=True)
+        target.rename(old)
+        folder.rename(target)
+        shutil.rmtree(old, ignore_errors=True)
+    else:
+        folder.rename(target)
+
+
+# ----------------------------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------------------------
+
+def build_cell(name, rstar=None, out_dir=Path("build/cells"), corner="tt"):
+    spec = recipe(name)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out_dir))
+    try:
+        if spec.get("tap"):
+            _build_tap(name, spec, work)
+        else:
+            _build_gate(name, spec, rstar, corner, work)
+        target = out_dir / name
+        _replace(work, target)
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    return sorted(path for path in target.iterdir() if path.suffix != ".log")
+
+
+def _build_gate(name, spec, rstar, corner, work):
+    expression = GATES.get(spec["gate"])
+    if expression is None:
+        raise InputError(f"cell {name}: unknown gate {spec['gate']}")
+    if "rstar" in spec:
+        wanted = parse_value(spec["rstar"])
+        if rstar is not None and abs(rstar - wanted) > 1e-6 * wanted:
+            raise InputError(f"cell {name}: recipe sets R* = {spec['rstar']}, not {rstar:g}")
+        rstar = wanted
+        corner = spec.get("corner", corner)
+    if rstar is None:
+        raise InputError(f"cell {name}: give --rstar")
+    rn0, rp0 = calibration(corner)
+    function, stages, _ = logic.core(expression)
+    if stages != 1:
+        raise InputError(f"cell {name}: {expression} takes two stages; the slice drawer takes one")
+    stage = sizing.size_stage(function, "Y", rn0=rn0, rp0=rp0, rstar=rstar)
+    plan = stick.build(name, stage)
+
+    stick_path = stick.write(plan, work / f"{name}.stick.json")
+    gds = work / f"{name}.gds"
+    draw(stick_path, gds, work / f"{name}.klayout.log")
+
+    fingers = {device["name"]: (device["finger_um"], device["fingers"]) for device in plan["devices"]}
+    pins = plan["pins"]
+    (work / f"{name}.spice").write_text(views.schematic(name, pins, [stage], fingers))
+    (work / f"{name}.v").write_text(views.verilog(name, expression))
+    directions = {pin: ("INPUT", "SIGNAL") for pin in pins}
+    directions.update({"Y": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")})
+    (work / f"{name}.lef").write_text(views.lef(gds, name, pins, directions))
+
+
+def _build_tap(name, spec, work):
+    plan = stick.tap(name, spec.get("sites", 2))
+    stick_path = stick.write(plan, work / f"{name}.stick.json")
+    gds = work / f"{name}.gds"
+    draw(stick_path, gds, work / f"{name}.klayout.log")
+    (work / f"{name}.spice").write_text(views.tap_schematic(name))
+    directions = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+    (work / f"{name}.lef").write_text(views.lef(gds, name, ["VDD", "VSS"], directions,
+                                                cell_class="CORE WELLTAP"))

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------------------------
+# cli.py: the zupitch console script
+# ----------------------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from zupitch.errors import InputError, ToolError
+from zupitch.units import parse_value
+
+
+class _Parser(argparse.ArgumentParser):
+    """Argument errors leave as one line with exit 2."""
+
+    def error(self, message):
+        raise InputError(f"{self.prog}: {message}")
+
+
+def _resistance(text):
+    value = parse_value(text)
+    if value <= 0:
+        raise InputError(f"resistance {text}: must be above zero")
+    return value
+
+
+# ----------------------------------------------------------------------------------------------
+# Subcommands
+# ----------------------------------------------------------------------------------------------
+
+def _cmd_size(args):
+    from zupitch import sizing
+
+    if args.r is not None and any(v is not None for v in (args.rn0, args.rp0, args.rstar)):
+        raise InputError("size: give either --r or --rn0, --rp0 and --rstar")
+    if args.r is None and any(v is None for v in (args.rn0, args.rp0, args.rstar)):
+        raise InputError("size: resistance mode needs --rn0, --rp0 and --rstar (or give --r)")
+    if args.r is not None and args.each:
+        raise InputError("size: --each belongs to resistance mode")
+    if args.r is not None:
+        ratio = parse_value(args.r)
+        if ratio <= 0:
+            raise InputError(f"--r {args.r}: must be above zero")
+        report = sizing.size_expression(args.expr, ratio=ratio)
+    else:
+        report = sizing.size_expression(args.expr, rn0=_resistance(args.rn0), rp0=_resistance(args.rp0),
+                                        rstar=_resistance(args.rstar), each=args.each)
+    print(sizing.format_report(report))
+    return 0
+
+
+def _cmd_calib(args):
+    from zupitch import calib
+
+    path = calib.calibrate(args.corner, Path(args.out))
+    print(f"wrote {path}")
+    return 0
+
+
+def _cmd_cell(args):
+    from zupitch import cells
+
+    written = cells.build_cell(args.name, rstar=_resistance(args.rstar) if args.rstar else None,
+                               out_dir=Path(args.o), corner=args.corner)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+# ----------------------------------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------------------------------
+
+def build_parser():
+    parser = _Parser(prog="zupitch")
+    sub = parser.add_subparsers(dest="command", parser_class=_Parser, required=True)
+
+    size = sub.add_parser("size", help="size the devices of a gate for R*")
+    size.add_argument("expr")
+    size.add_argument("--rn0")
+    size.add_argument("--rp0")
+    size.add_argument("--rstar")
+    size.add_argument("--r")
+    size.add_argument("--each", action="store_true")
+    size.set_defaults(func=_cmd_size)
+
+    calib = sub.add_parser("calib", help="measure Rn0 and Rp0 at one corner")
+    calib.add_argument("--corner", required=True, choices=["tt", "ss"])
+    calib.add_argument("--out", default="tech/calib")
+    calib.set_defaults(func=_cmd_calib)
+
+    cell = sub.add_parser("cell", help="build one cell's views")
+    cell.add_argument("name")
+    cell.add_argument("--rstar")
+    cell.add_argument("--corner", default="tt", choices=["tt", "ss"])
+    cell.add_argument("-o", required=True)
+    cell.set_defaults(func=_cmd_cell)
+
+    return parser
+
+
+def main(argv=None):
+    try:
+        args = build_parser().parse_args(argv)
+        return args.func(args)
+    except InputError as exc:
+        print(f"zupitch: {exc}", file=sys.stderr)
+        return InputError.exit_code
+    except ToolError as exc:
+        print(f"zupitch: {exc}", file=sys.stderr)
+        return ToolError.exit_code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

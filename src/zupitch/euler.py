@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------------------------
+# euler.py: one gate order for both diffusion strips
+# ----------------------------------------------------------------------------------------------
+
+import itertools
+import math
+import random
+from dataclasses import dataclass
+
+from zupitch.network import Device, devices
+
+ORDER_LIMIT = 100_000
+SEED        = 1
+
+
+@dataclass
+class Strip:
+    """Devices of one network in gate order.
+
+    Each device is drawn as `fold` fingers side by side. starts[k] is the net left of its first
+    finger, and the fingers then alternate between its two nets, so an even fold starts and ends on
+    the same net.
+    """
+    devices: list
+    starts: list
+    regions: list
+    breaks: int
+    output_regions: int
+
+
+@dataclass
+class Placement:
+    leaves: list
+    nmos: Strip
+    pmos: Strip
+    orders: int
+    tried: int
+    exhaustive: bool
+    fold: int = 1
+
+    @property
+    def breaks(self):
+        return self.nmos.breaks + self.pmos.breaks
+
+
+# ----------------------------------------------------------------------------------------------
+# Orders of the tree
+# ----------------------------------------------------------------------------------------------
+
+def compositions(tree):
+    if isinstance(tree, Device):
+        return []
+    found = [tree]
+    for child in tree.children:
+        found.extend(compositions(child))
+    return found
+
+
+def order_count(tree):
+    return math.prod(math.factorial(len(node.children)) for node in compositions(tree))
+
+
+def _leaf_order(tree, choice):
+    if isinstance(tree, Device):
+        return [tree.leaf]
+    permutation = choice[id(tree)]
+    return [leaf for index in permutation for leaf in _leaf_order(tree.children[index], choice)]
+
+
+def _choices(tree, exhaustive, rng, limit):
+    nodes = compositions(tree)
+    if exhaustive:
+        spaces = [list(itertools.permutations(range(len(node.children)))) for node in nodes]
+        for combination in itertools.product(*spaces):
+            yield {id(node): perm for node, perm in zip(nodes, combination)}
+        return
+    for _ in range(limit):
+        yield {id(node): tuple(rng.sample(range(len(node.children)), len(node.children)))
+               for node in nodes}
+
+
+# ----------------------------------------------------------------------------------------------
+# Shared diffusion
+# ----------------------------------------------------------------------------------------------
+
+def _finger_nets(start, other, fold):
+    nets = [start]
+    for _ in range(fold):
+        nets.append(other if nets[-1] == start else start)
+    return nets
+
+
+def strip(network, names, output, fold=1):
+    """Least diffusion breaks, then fewest output regions, for devices in this order.
+
+    regions lists the diffusion regions left to right as (net, devices beside it); a break puts two
+    regions between neighbouring gates.
+    """
+    options = []
+    for name in names:
+        drain, source = network.edges[name]
+        pair = [(drain, source), (source, drain)] if drain != source else [(drain, source)]
+        options.append([(start, other, _finger_nets(start, other, fold)) for start, other in pair])
+
+    best = {}
+    for start, other, nets in options[0]:
+        cost = (0, sum(net == output for net in nets))
+        if nets[-1] not in best or cost < best[nets[-1]][0]:
+            best[nets[-1]] = (cost, [start])
+    for choices in options[1:]:
+        step = {}
+        for right_net, (cost, starts) in best.items():
+            for start, other, nets in choices:
+                inner = sum(net == output for net in nets[1:])
+                if nets[0] == right_net:
+                    new = (cost[0], cost[1] + inner)
+                else:
+                    new = (cost[0] + 1, cost[1] + inner + (nets[0] == output))
+                if nets[-1] not in step or new < step[nets[-1]][0]:
+                    step[nets[-1]] = (new, starts + [start])
+        best = step
+    cost, starts = min(best.values(), key=lambda item: item[0])
+
+    regions = []
+    for name, start in zip(names, starts):
+        drain, source = network.edges[name]
+        nets = _finger_nets(start, source if start == drain else drain, fold)
+        if regions and regions[-1][0] == nets[0]:
+            regions[-1][1].append(name)
+        else:
+            regions.append((nets[0], [name]))
+        for net in nets[1:]:
+            regions.append((net, [name]))
+    return Strip(list(names), starts, regions, cost[0], cost[1])
+
+
+def place(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED):
+    """Search gate orders of the PDN tree; the PUN is its dual, so its leaves follow."""
+    total = order_count(pdn.tree)
+    exhaustive = total <= limit
+    rng = random.Random(seed)
+    by_leaf_n = {device.leaf: device.name for device in devices(pdn.tree)}
+    by_leaf_p = {device.leaf: device.name for device in devices(pun.tree)}
+    best, best_key, tried = None, None, 0
+    for choice in _choices(pdn.tree, exhaustive, rng, limit):
+        tried += 1
+        leaves = _leaf_order(pdn.tree, choice)
+        nmos = strip(pdn, [by_leaf_n[leaf] for leaf in leaves], pdn.output, fold)
+        pmos = strip(pun, [by_leaf_p[leaf] for leaf in leaves], pun.output, fold)
+        key = (nmos.breaks + pmos.breaks, nmos.output_regions + pmos.output_regions)
+        if best_key is None or key < best_key:
+            best, best_key = (leaves, nmos, pmos), key
+    leaves, nmos, pmos = best
+    return Placement(leaves, nmos, pmos, total, tried, exhaustive, fold)
