@@ -353,8 +353,11 @@ class GateSlice
     end
     raise 'no output strap' if output_strap.nil?
 
-    # Select implant over the pull-up strip
+    # Select implant over the pull-up strip and on the ground rail
+    # The rail band joins the kit cells' own, which would be too small alone between two slices.
+    band = @row['tie_reach'] + @rules['pSD_c1']
     slice.box(:psd, 0, @rows['psd_bottom'], @width, @rows['psd_top'])
+    slice.box(:psd, 0, -band, @width, band)
 
     slice.merge
     slice
