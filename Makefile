@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------------------------
+# Makefile: zupitch set-up, cells, tests and sign-off
+# ----------------------------------------------------------------------------------------------
+
+VENV    ?= .venv
+PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
+CELLS    = zu_rmux_x1 zu_end
+BUILD    = build/cells
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup cells lef demo test pytest worked signoff clean
+
+# ----------------------------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------------------------
+
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+
+# ----------------------------------------------------------------------------------------------
+# Cells and views
+# ----------------------------------------------------------------------------------------------
+
+cells:
+	@for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done
+
+lef: cells
+	@for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
+	@echo "copied $(CELLS:%=lef/%.lef)"
+
+# ----------------------------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------------------------
+
+demo: cells
+	$(ZUPITCH) size '!(A*B+C)' --rn0 10k --rp0 20k --rstar 10k
+	$(ZUPITCH) size '!(D+A*(B+C))' --r 2.42
+
+pytest:
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+worked:
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_sizing.py -k "resistance_example or network_m_for_every_device"
+
+signoff: cells
+	@signoff run signoff/zupitch.toml > build/signoff.txt 2>&1; status=$$?; \
+	  cat build/signoff.txt; exit $$status
+
+test: pytest signoff
+	@echo "pending rows: $$(grep -cEv '^\s*(#|$$)' signoff/pending)"
+	@tail -n 1 build/signoff.txt
+
+clean:
+	rm -rf build

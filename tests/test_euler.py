@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------------------------
+# test_euler.py: gate order search, search limit and strip orientation
+# ----------------------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from zupitch import euler, logic, network
+
+
+def _networks(text):
+    return network.networks(logic.core(text)[0])
+
+
+# ----------------------------------------------------------------------------------------------
+# Order count and search limit
+# ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, orders", [
+    ("!A",                                        1),
+    ("!(A*B+C*D)",                                8),
+    ("!(A*B*C+D*(E+F))",                          48),
+    ("!((A*B+C*D)*(E+F+G))",                      96),
+    ("!(A*B+C*D+E*F+G*H+A*C+B*D+E*G+F*H)",        math.factorial(8) * 2 ** 8),
+])
+def test_order_count(text, orders):
+    pdn, _ = _networks(text)
+    assert euler.order_count(pdn.tree) == orders
+
+
+def test_limit_equal_to_order_count_is_exhaustive():
+    pdn, pun = _networks("!(A*B+C*D)")
+    orders = euler.order_count(pdn.tree)
+    placement = euler.place(pdn, pun, limit=orders)
+    assert (placement.exhaustive, placement.tried, placement.orders) == (True, orders, orders)
+
+
+def test_limit_one_below_order_count_is_sampled():
+    pdn, pun = _networks("!(A*B+C*D)")
+    orders = euler.order_count(pdn.tree)
+    placement = euler.place(pdn, pun, limit=orders - 1)
+    assert (placement.exhaustive, placement.tried, placement.orders) == (False, orders - 1, orders)
+
+
+def test_sample_repeats_with_the_same_seed():
+    first = euler.place(*_networks("!(A*B*C+D*(E+F))"), limit=5, seed=7)
+    second = euler.place(*_networks("!(A*B*C+D*(E+F))"), limit=5, seed=7)
+    assert first.leaves == second.leaves
+
+
+# ----------------------------------------------------------------------------------------------
+# One strip
+# ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("names, starts", [
+    (["MN_A", "MN_B"], ["Y", "n1"]),
+    (["MN_B", "MN_A"], ["VSS", "n1"]),
+])
+def test_strip_turns_devices_to_share_diffusion(names, starts):
+    pdn, _ = _networks("!(A*B)")
+    strip = euler.strip(pdn, names, "Y")
+    assert (strip.breaks, strip.starts) == (0, starts)
+    assert [net for net, _ in strip.regions] == [starts[0], "n1", "VSS" if starts[0] == "Y" else "Y"]
+
+
+@pytest.mark.parametrize("names", [["MP_A", "MP_B"], ["MP_B", "MP_A"]])
+def test_strip_shares_one_output_region(names):
+    _, pun = _networks("!(A*B)")
+    strip = euler.strip(pun, names, "Y")
+    assert (strip.breaks, strip.output_regions, strip.starts) == (0, 1, ["VDD", "Y"])
+
+
+@pytest.mark.parametrize("names", [["MN_A", "MN_C", "MN_B", "MN_D"], ["MN_D", "MN_B", "MN_C", "MN_A"]])
+def test_strip_counts_an_unavoidable_break(names):
+    pdn, _ = _networks("!(A*B+C*D)")
+    assert euler.strip(pdn, names, "Y").breaks == 1
+
+
+def test_even_fold_starts_and_ends_on_one_net():
+    pdn, _ = _networks("!(A*B)")
+    strip = euler.strip(pdn, ["MN_A", "MN_B"], "Y", fold=2)
+    assert strip.breaks == 0
+    assert [net for net, _ in strip.regions] == ["n1", "Y", "n1", "VSS", "n1"]
+
+
+# ----------------------------------------------------------------------------------------------
+# Both strips
+# ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["!(A*B+C)", "!(C+A*B)", "!((A+B)*C)", "!(C*(A+B))"])
+def test_place_finds_the_unbroken_order(text):
+    placement = euler.place(*_networks(text))
+    assert placement.exhaustive
+    assert placement.breaks == 0
+    assert placement.nmos.output_regions + placement.pmos.output_regions == 2
+
+
+def test_pull_up_follows_the_pull_down_order():
+    pdn, pun = _networks("!(A*B*C+D*(E+F))")
+    placement = euler.place(pdn, pun)
+    nmos_gates = [pdn.gates[name] for name in placement.nmos.devices]
+    pmos_gates = [pun.gates[name] for name in placement.pmos.devices]
+    assert nmos_gates == pmos_gates
+    assert sorted(nmos_gates) == ["A", "B", "C", "D", "E", "F"]
