@@ -17,16 +17,20 @@ export PDK_ROOT ?= /opt/pdk
 # ----------------------------------------------------------------------------------------------
 
 setup:
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	@start=$$(date +%s); \
+	  python3 -m venv $(VENV) && \
+	  $(VENV)/bin/pip install --quiet --upgrade pip && \
+	  $(VENV)/bin/pip install --quiet -e '.[test]'; status=$$?; \
+	  echo "time setup: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ----------------------------------------------------------------------------------------------
 # Cells and views
 # ----------------------------------------------------------------------------------------------
 
 cells:
-	@for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done
+	@start=$$(date +%s); \
+	  for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done; \
+	  echo "time cells: $$(( $$(date +%s) - start )) s"
 
 lef: cells
 	@for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
@@ -41,17 +45,22 @@ demo: cells
 	$(ZUPITCH) size '!(D+A*(B+C))' --r 2.42
 
 pytest:
-	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); \
+	  PYTHONPATH=src $(PYTHON) -m pytest -q tests; status=$$?; \
+	  echo "time pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 worked:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_sizing.py -k "resistance_example or network_m_for_every_device"
 
 signoff: cells
-	@signoff run signoff/zupitch.toml > build/signoff.txt 2>&1; status=$$?; \
-	  cat build/signoff.txt; exit $$status
+	@start=$$(date +%s); \
+	  signoff run signoff/zupitch.toml > build/signoff.txt 2>&1; status=$$?; \
+	  cat build/signoff.txt; \
+	  echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: pytest signoff
-	@echo "pending rows: $$(grep -cEv '^\s*(#|$$)' signoff/pending)"
+	@echo "signoff/pending:"
+	@grep -Ev '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.txt
 
 clean:

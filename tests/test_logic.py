@@ -67,6 +67,7 @@ def test_core(text, function, stages, names):
     ("A+!A",      "constant function"),
     ("!(A*1)",    "constant operand"),
     ("!(A*!B)",   "not unate"),
+    ("!(A*B+!A*C)", "not unate"),
 ])
 def test_core_rejects(text, message):
     with pytest.raises(InputError, match=re.escape(message)):
@@ -78,3 +79,19 @@ def test_constant_check_comes_before_unateness():
     with pytest.raises(InputError) as caught:
         logic.core("A+!A")
     assert "not unate" not in str(caught.value)
+
+
+@pytest.mark.parametrize("text, function, stages", [
+    ("!(A*B+A*!B)",    "A",          1),
+    ("A*B+A*!B",       "A",          2),
+    ("!((A+!A*B)*C)",  "B*C+A*C",    1),
+])
+def test_unate_function_written_binate(text, function, stages):
+    # The function decides the stages, not the way it is written
+    tree, count, _ = logic.core(text)
+    assert (tree, count) == (logic.parse(function), stages)
+    names = logic.inputs(logic.parse(text))
+    table = logic.truth_table(logic.parse(text), names)
+    core_table = logic.truth_table(tree, names)
+    expected = tuple(not value for value in core_table) if stages == 1 else core_table
+    assert table == expected

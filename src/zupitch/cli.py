@@ -14,7 +14,7 @@ class _Parser(argparse.ArgumentParser):
     """Argument errors leave as one line with exit 2."""
 
     def error(self, message):
-        raise InputError(f"{self.prog}: {message}")
+        raise InputError(f"{self.prog.removeprefix('zupitch ')}: {message}")
 
 
 def _resistance(text):

@@ -4,8 +4,9 @@
 
 import itertools
 import math
-import random
 from dataclasses import dataclass
+
+import numpy
 
 from zupitch.network import Device, devices
 
@@ -37,6 +38,7 @@ class Placement:
     tried: int
     exhaustive: bool
     fold: int = 1
+    seed: int = SEED
 
     @property
     def breaks(self):
@@ -67,16 +69,17 @@ def _leaf_order(tree, choice):
     return [leaf for index in permutation for leaf in _leaf_order(tree.children[index], choice)]
 
 
-def _choices(tree, exhaustive, rng, limit):
+def _choices(tree, exhaustive, seed, limit):
     nodes = compositions(tree)
     if exhaustive:
         spaces = [list(itertools.permutations(range(len(node.children)))) for node in nodes]
         for combination in itertools.product(*spaces):
             yield {id(node): perm for node, perm in zip(nodes, combination)}
         return
-    for _ in range(limit):
-        yield {id(node): tuple(rng.sample(range(len(node.children)), len(node.children)))
-               for node in nodes}
+    rng = numpy.random.default_rng(seed)
+    draws = [numpy.argsort(rng.random((limit, len(node.children))), axis=1).tolist() for node in nodes]
+    for index in range(limit):
+        yield {id(node): draw[index] for node, draw in zip(nodes, draws)}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -134,21 +137,62 @@ def strip(network, names, output, fold=1):
     return Strip(list(names), starts, regions, cost[0], cost[1])
 
 
+# Costs are kept as one integer, breaks first, so that the search compares plain numbers.
+_BREAK = 1 << 20
+
+
+def _options(network, fold):
+    """Per device, its (left net, right net, output regions inside and at the right) choices."""
+    options = {}
+    for name, (drain, source) in network.edges.items():
+        pair = [(drain, source), (source, drain)] if drain != source else [(drain, source)]
+        choices = []
+        for start, other in pair:
+            nets = _finger_nets(start, other, fold)
+            inner = sum(net == network.output for net in nets[1:])
+            choices.append((nets[0], nets[-1], inner, inner + (nets[0] == network.output) + _BREAK))
+        options[name] = choices
+    return options
+
+
+def _cost(options, names):
+    """Breaks and output regions of the best orientation, without keeping the orientation."""
+    best = {}
+    for left, right, inner, broken in options[names[0]]:
+        cost = broken - _BREAK
+        if best.get(right, cost + 1) > cost:
+            best[right] = cost
+    for name in names[1:]:
+        step = {}
+        choices = options[name]
+        for right_net, cost in best.items():
+            for left, right, inner, broken in choices:
+                new = cost + (inner if left == right_net else broken)
+                if step.get(right, new + 1) > new:
+                    step[right] = new
+        best = step
+    total = min(best.values())
+    return total // _BREAK, total % _BREAK
+
+
 def place(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED):
     """Search gate orders of the PDN tree; the PUN is its dual, so its leaves follow."""
     total = order_count(pdn.tree)
     exhaustive = total <= limit
-    rng = random.Random(seed)
     by_leaf_n = {device.leaf: device.name for device in devices(pdn.tree)}
     by_leaf_p = {device.leaf: device.name for device in devices(pun.tree)}
+    options_n, options_p = _options(pdn, fold), _options(pun, fold)
     best, best_key, tried = None, None, 0
-    for choice in _choices(pdn.tree, exhaustive, rng, limit):
+    for choice in _choices(pdn.tree, exhaustive, seed, limit):
         tried += 1
         leaves = _leaf_order(pdn.tree, choice)
-        nmos = strip(pdn, [by_leaf_n[leaf] for leaf in leaves], pdn.output, fold)
-        pmos = strip(pun, [by_leaf_p[leaf] for leaf in leaves], pun.output, fold)
-        key = (nmos.breaks + pmos.breaks, nmos.output_regions + pmos.output_regions)
+        cost_n = _cost(options_n, [by_leaf_n[leaf] for leaf in leaves])
+        if best_key is not None and cost_n[0] > best_key[0]:
+            continue
+        cost_p = _cost(options_p, [by_leaf_p[leaf] for leaf in leaves])
+        key = (cost_n[0] + cost_p[0], cost_n[1] + cost_p[1])
         if best_key is None or key < best_key:
-            best, best_key = (leaves, nmos, pmos), key
-    leaves, nmos, pmos = best
-    return Placement(leaves, nmos, pmos, total, tried, exhaustive, fold)
+            best, best_key = leaves, key
+    nmos = strip(pdn, [by_leaf_n[leaf] for leaf in best], pdn.output, fold)
+    pmos = strip(pun, [by_leaf_p[leaf] for leaf in best], pun.output, fold)
+    return Placement(best, nmos, pmos, total, tried, exhaustive, fold, seed)

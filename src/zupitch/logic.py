@@ -214,4 +214,36 @@ def core(text):
         return complement, 1, names
     if signs == {False}:
         return nnf(tree), 2, names
+
+    # Written with both senses of an input, but the function itself may still be unate
+    if unate(table, names, rising=False):
+        return monotone_sum(names, tuple(not value for value in table)), 1, names
+    if unate(table, names, rising=True):
+        return monotone_sum(names, table), 2, names
     raise InputError(f"expression {text!r}: not unate; give complemented inputs as inputs")
+
+
+def unate(table, names, rising):
+    """True when raising any one input never lowers (rising) or never raises the output."""
+    width = len(names)
+    for index, value in enumerate(table):
+        for bit in range(width):
+            mask = 1 << (width - 1 - bit)
+            if index & mask:
+                continue
+            raised = table[index | mask]
+            if (rising and value and not raised) or (not rising and raised and not value):
+                return False
+    return True
+
+
+def monotone_sum(names, table):
+    """Sum of products of a positive unate function, one product per least true vector."""
+    width = len(names)
+    true = [index for index, value in enumerate(table) if value]
+    least = [index for index in true if not any(other != index and other & index == other for other in true)]
+    products = []
+    for index in least:
+        factors = tuple(Var(name) for bit, name in enumerate(names) if index & (1 << (width - 1 - bit)))
+        products.append(factors[0] if len(factors) == 1 else And(factors))
+    return products[0] if len(products) == 1 else Or(tuple(products))

@@ -73,6 +73,7 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
             else:
                 m = per_device[device.name] if each else worst
                 z = m * unit_ohm / rstar
+            z = round(z, 9)
             clamped = z < 1.0
             z = max(z, 1.0)
             z_of[device.name] = z
@@ -105,7 +106,7 @@ def format_report(report):
     lines = [f"function: {report.expression}", f"mode: {report.mode}"]
     for index, stage in enumerate(report.stages):
         placement = stage.placement
-        search = "exhaustive" if placement.exhaustive else f"sampled (seed {euler.SEED})"
+        search = "exhaustive" if placement.exhaustive else f"sampled (seed {placement.seed})"
         lines.append(f"stage {index + 1}: output {stage.output}, inputs {' '.join(stage.inputs)}")
         lines.append(f"search: {search}, {placement.tried} of {placement.orders} orders")
         lines.append(f"diffusion breaks: {placement.breaks} (nmos {placement.nmos.breaks}, "
