@@ -10,7 +10,7 @@ BUILD    = build/cells
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells lef demo test pytest worked signoff clean
+.PHONY: setup cells views demo test pytest worked signoff clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -32,9 +32,16 @@ cells:
 	  for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done; \
 	  echo "time cells: $$(( $$(date +%s) - start )) s"
 
-lef: cells
-	@for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
-	@echo "copied $(CELLS:%=lef/%.lef)"
+# Refresh the committed views from a fresh build
+views: cells
+	@for cell in $(CELLS); do \
+	  cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef && echo "wrote lef/$$cell.lef"; \
+	  for view in spice v; do \
+	    if [ -f $(BUILD)/$$cell/$$cell.$$view ]; then \
+	      cp $(BUILD)/$$cell/$$cell.$$view cells/$$cell/$$cell.$$view && echo "wrote cells/$$cell/$$cell.$$view"; \
+	    fi; \
+	  done; \
+	done
 
 # ----------------------------------------------------------------------------------------------
 # Main job and tests

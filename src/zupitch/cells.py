@@ -85,7 +85,7 @@ def _replace(folder, target):
 # Cells
 # ----------------------------------------------------------------------------------------------
 
-def build_cell(name, rstar=None, out_dir=Path("build/cells"), corner="tt"):
+def build_cell(name, rstar=None, out_dir=Path("build/cells"), corner=None):
     spec = recipe(name)
     out_dir.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out_dir))
@@ -111,7 +111,11 @@ def _build_gate(name, spec, rstar, corner, work):
         if rstar is not None and abs(rstar - wanted) > 1e-6 * wanted:
             raise InputError(f"cell {name}: recipe sets R* = {spec['rstar']}, not {rstar:g}")
         rstar = wanted
-        corner = spec.get("corner", corner)
+        fixed = spec.get("corner", "tt")
+        if corner is not None and corner != fixed:
+            raise InputError(f"cell {name}: recipe sizes at corner {fixed}, not {corner}")
+        corner = fixed
+    corner = corner or "tt"
     if rstar is None:
         raise InputError(f"cell {name}: give --rstar")
     rn0, rp0 = calibration(corner)

@@ -92,7 +92,7 @@ def build_parser():
     cell = sub.add_parser("cell", help="build one cell's views")
     cell.add_argument("name")
     cell.add_argument("--rstar")
-    cell.add_argument("--corner", default="tt", choices=["tt", "ss"])
+    cell.add_argument("--corner", choices=["tt", "ss"])
     cell.add_argument("-o", required=True)
     cell.set_defaults(func=_cmd_cell)
 

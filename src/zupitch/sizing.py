@@ -47,10 +47,11 @@ def width_um(z):
     return math.ceil(round(z * W0_UM / GRID_UM, 6)) * GRID_UM
 
 
-def _worst_path(tree, unit_ohm, z_of):
+def _worst_path(tree, unit_ohm, width_of):
+    """Worst series path resistance of the drawn widths."""
     if isinstance(tree, network.Device):
-        return unit_ohm / z_of[tree.name]
-    values = [_worst_path(child, unit_ohm, z_of) for child in tree.children]
+        return unit_ohm * W0_UM / width_of[tree.name]
+    values = [_worst_path(child, unit_ohm, width_of) for child in tree.children]
     return sum(values) if isinstance(tree, network.Series) else max(values)
 
 
@@ -65,7 +66,7 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
     for net, unit_ohm, factor in ((pdn, rn0, 1.0), (pun, rp0, ratio)):
         per_device = network.path_counts(net.tree)
         worst = network.longest(net.tree)
-        z_of = {}
+        width_of = {}
         for device in network.devices(net.tree):
             if ratio is not None:
                 m = per_device[device.name]
@@ -76,10 +77,11 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
             z = round(z, 9)
             clamped = z < 1.0
             z = max(z, 1.0)
-            z_of[device.name] = z
-            stage.devices.append(Sized(device.name, net.kind, device.gate, m, z, width_um(z), clamped))
+            width_of[device.name] = width_um(z)
+            stage.devices.append(Sized(device.name, net.kind, device.gate, m, z, width_of[device.name],
+                                       clamped))
         if ratio is None:
-            stage.worst_ohm[net.kind] = _worst_path(net.tree, unit_ohm, z_of)
+            stage.worst_ohm[net.kind] = _worst_path(net.tree, unit_ohm, width_of)
     return stage
 
 

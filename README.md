@@ -1,0 +1,102 @@
+# zupitch
+
+zupitch builds pitch-matched latch-array register files for the IHP SG13G2 process and the leaf
+cells that they are tiled from. Every static gate is sized for a set worst-case path resistance R*
+instead of minimum delay, so that the supply current peaks of the array stay low next to a receiver's
+LO chain. This release holds the sizing core, the single-stage gate generator and the first two
+library cells.
+
+## 1. Set-up
+
+Two commands set up a fresh machine. The first runs the main job on its default, which sizes the
+worked examples and builds the library cells into build/cells. The second passes the tests, builds the
+cells and runs the sign-off.
+
+```
+make setup demo
+make setup test
+```
+
+`make setup` makes a virtual environment in .venv and installs the package with pip. CI runs
+`bash .ci/run`, which checks the tools below and then calls `make setup test`.
+
+## 2. Requirements
+
+The tools below must be on the machine. They are not installed by pip.
+
+| Tool | Use |
+|------|-----|
+| Python 3.11 with venv | the package, its tests and the console script `zupitch` |
+| KLayout 0.30 (`klayout`) | draws the slices with klayout/zu_slice.rb |
+| ngspice 45 | the calibration bench |
+| Magic and Netgen | extraction and LVS inside the sign-off |
+| `signoff` | the project's sign-off command |
+| IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
+
+The sign-off command `signoff` is a tool that this project needs and does not provide. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
+the list signoff/pending with its reason, and no release is made while that list holds a row.
+
+## 3. Commands
+
+Every command prints what it wrote and exits with 0 on success. Bad input gives exit 2 and one line that
+names the input and the reason. A failing tool gives exit 1 and the path of its log. The commands of
+this release are listed below.
+
+| Command | Result |
+|---------|--------|
+| `zupitch size EXPR --rn0 R --rp0 R --rstar R [--each]` | m, Z and W of every device, the gate order and the output drains |
+| `zupitch size EXPR --r R` | the same in ratio mode |
+| `zupitch calib --corner tt` | tech/calib/tt.toml with Rn0, Rp0, r and the bench conditions |
+| `zupitch cell NAME [--rstar R] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
+
+EXPR uses `!` for NOT, `*` for AND and `+` for OR. Values take SPICE suffixes (10k, 6k, 50f). NAME is a
+library cell with a recipe under cells/ or one of the gates inv, nand2, nor2, aoi21, aoi22, oai21 and
+oai22, which need `--rstar`.
+
+The worked example below sizes an AOI21 in resistance mode.
+
+```
+$ zupitch size '!(A*B+C)' --rn0 10k --rp0 20k --rstar 10k
+```
+
+It prints Zn = 2 for every nMOS, Zp = 4 for every pMOS and `output drains: 3 (nmos 2, pmos 1)`, with C
+next to the output in the pull-up.
+
+## 4. Library cells
+
+The library of this release holds the cells below. Both are row cells on CoreSite, 3.78 um tall.
+
+| Cell | Function | Sizing |
+|------|----------|--------|
+| zu_rmux_x1 | Y = !(A1·A2 + B1·B2), the first level of the read tree | R* = 6 kOhm at tt |
+| zu_end | tap and end slice, ntap1 to VDD and ptap1 to VSS | none |
+
+Their recipes are in cells/NAME/recipe.toml, and their LEF abstracts are committed in lef/. The
+datasheet and the comparison with the kit's cells are in doc/.
+
+## 5. Sign-off
+
+The configuration is signoff/zupitch.toml. It includes signoff/zupitch.limits.toml, a copy of the locked
+limits. `make test` runs the unit tests, builds the cells and runs `signoff run signoff/zupitch.toml`
+whole, then prints the open rows of signoff/pending and the verdict line. Faults planted by
+tests/faults/*.patch are listed in the configuration and must each turn a passing item into a failing
+one.
+
+## 6. Repository layout
+
+The tree is laid out as below.
+
+| Path | Contents |
+|------|----------|
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, views, cells, calib, cli |
+| klayout/ | zu_slice.rb, the slice drawer |
+| benches/ | SPICE benches |
+| cells/ | recipes of the library cells |
+| lef/ | committed LEF abstracts, each naming its generator |
+| tech/calib/ | committed calibration per corner |
+| signoff/ | configuration, locked limits copy and the pending list |
+| tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ the fault patches |
+| doc/ | datasheet, design review table and CI budget |
+
+GDS, SPEF, DEF, waveforms, logs and extraction output are not committed.
