@@ -6,11 +6,13 @@ VENV    ?= .venv
 PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
 CELLS    = zu_rmux_x1 zu_end
+GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
+SWEEP    = 2k 3k 4k 10k 20k 40k
 BUILD    = build/cells
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells views demo test pytest worked signoff clean
+.PHONY: setup cells views demo test pytest worked signoff sweep clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -69,6 +71,16 @@ test: pytest signoff
 	@echo "signoff/pending:"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.txt
+
+# Every gate of the generator at several R*, through the drawn checks
+sweep:
+	@for rstar in $(SWEEP); do \
+	  for gate in $(GATES); do $(ZUPITCH) cell $$gate --rstar $$rstar -o build/sweep/$$rstar > /dev/null || exit 1; done; \
+	  $(ZUPITCH) cell zu_end -o build/sweep/$$rstar > /dev/null || exit 1; \
+	  signoff run signoff/sweep.toml -D rstar=$$rstar --only drc,lvs,lef,pex,abutment \
+	    > build/sweep/$$rstar.txt 2>&1; status=$$?; \
+	  tail -n 1 build/sweep/$$rstar.txt; [ $$status -eq 0 ] || exit 1; \
+	done
 
 clean:
 	rm -rf build

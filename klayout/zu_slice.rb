@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------------------------
 # zu_slice.rb: draw one slice from its stick
 # ----------------------------------------------------------------------------------------------
-# Run as: klayout -b -r klayout/zu_slice.rb -rd stick=STICK.json -rd gds=OUT.gds
 
 require 'json'
 
@@ -196,21 +195,17 @@ class GateSlice
     left, right = @gap_left[index], @gap_right[index]
     if index == 0
       left = right - region_extent(regions[0])
-      [left, right, right - rules_f - @cnt / 2]
+      [left, right, right - @rules['Cnt_f'] - @cnt / 2]
     elsif index == @gates.size
       right = left + region_extent(regions[0])
-      [left, right, left + rules_f + @cnt / 2]
+      [left, right, left + @rules['Cnt_f'] + @cnt / 2]
     elsif regions.size == 1
       [left, right, (left + right) / 2]
     elsif side == 0
-      [left, left + region_extent(regions[0]), left + rules_f + @cnt / 2]
+      [left, left + region_extent(regions[0]), left + @rules['Cnt_f'] + @cnt / 2]
     else
-      [right - region_extent(regions[1]), right, right - rules_f - @cnt / 2]
+      [right - region_extent(regions[1]), right, right - @rules['Cnt_f'] - @cnt / 2]
     end
-  end
-
-  def rules_f
-    @rules['Cnt_f']
   end
 
   # Finger widths beside a gap

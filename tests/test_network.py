@@ -5,7 +5,7 @@
 import pytest
 
 from zupitch import cells, logic, network
-from zupitch.network import Device, Parallel, Series
+from zupitch.network import Device, Series
 
 COURSE_EXAMPLE = "!(A*B*C+D*(E+F))"
 

@@ -226,7 +226,7 @@ def test_link_nearest_output_once_clear(pad, output_gaps, link):
 @pytest.mark.parametrize("gate, rstar", CASES, ids=IDS)
 def test_built_link_has_best_clearance(gate, rstar):
     plan = _stick(gate, rstar)
-    pads = stick._pad_positions(plan["groups"], len(plan["gates"]))
+    pads = stick._pad_positions(plan["groups"])
 
     def clearance(gap):
         return min(min(abs(2 * gap - pad) for pad in pads), 2)

@@ -2,7 +2,6 @@
 # cells.py: build a slice and its views
 # ----------------------------------------------------------------------------------------------
 
-import os
 import shutil
 import subprocess
 import tempfile

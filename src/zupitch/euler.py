@@ -86,7 +86,7 @@ def _choices(tree, exhaustive, seed, limit):
 # Shared diffusion
 # ----------------------------------------------------------------------------------------------
 
-def _finger_nets(start, other, fold):
+def finger_nets(start, other, fold):
     nets = [start]
     for _ in range(fold):
         nets.append(other if nets[-1] == start else start)
@@ -103,7 +103,7 @@ def strip(network, names, output, fold=1):
     for name in names:
         drain, source = network.edges[name]
         pair = [(drain, source), (source, drain)] if drain != source else [(drain, source)]
-        options.append([(start, other, _finger_nets(start, other, fold)) for start, other in pair])
+        options.append([(start, other, finger_nets(start, other, fold)) for start, other in pair])
 
     best = {}
     for start, other, nets in options[0]:
@@ -127,7 +127,7 @@ def strip(network, names, output, fold=1):
     regions = []
     for name, start in zip(names, starts):
         drain, source = network.edges[name]
-        nets = _finger_nets(start, source if start == drain else drain, fold)
+        nets = finger_nets(start, source if start == drain else drain, fold)
         if regions and regions[-1][0] == nets[0]:
             regions[-1][1].append(name)
         else:
@@ -148,7 +148,7 @@ def _options(network, fold):
         pair = [(drain, source), (source, drain)] if drain != source else [(drain, source)]
         choices = []
         for start, other in pair:
-            nets = _finger_nets(start, other, fold)
+            nets = finger_nets(start, other, fold)
             inner = sum(net == network.output for net in nets[1:])
             choices.append((nets[0], nets[-1], inner, inner + (nets[0] == network.output) + _BREAK))
         options[name] = choices

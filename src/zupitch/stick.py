@@ -9,10 +9,6 @@ from dataclasses import asdict
 from zupitch import euler, sizing, template
 from zupitch.errors import InputError
 
-RAILS = ("VDD", "VSS")
-STRIPS = ("nmos", "pmos")
-
-
 def fold_count(stage, rows):
     limit = {"nmos": rows.nmos_finger_max, "pmos": rows.pmos_finger_max}
     return max(math.ceil(round(device.w_um / limit[device.kind], 6)) for device in stage.devices)
@@ -32,7 +28,7 @@ def _gaps(strip_plan, network, fold):
     gaps = []
     for index, (name, start) in enumerate(zip(strip_plan.devices, strip_plan.starts)):
         drain, source = network.edges[name]
-        nets = euler._finger_nets(start, source if start == drain else drain, fold)
+        nets = euler.finger_nets(start, source if start == drain else drain, fold)
         if index == 0:
             gaps.append([nets[0]])
         elif gaps[-1][-1] != nets[0]:
@@ -92,14 +88,14 @@ def _assign_tracks(plan, kind, output, rail, tracks, link_gap):
     return trunks
 
 
-def _pad_positions(groups, gate_count):
+def _pad_positions(groups):
     """Pad x in half-pitch units: gate g at 2g+1, gap j at 2j."""
     return [2 * group["pad"]["gate"] + 1 if "gate" in group["pad"] else 2 * group["pad"]["gap"]
             for group in groups]
 
 
 def _link_gap(plans, groups, gate_count, output):
-    pads = _pad_positions(groups, gate_count)
+    pads = _pad_positions(groups)
     outputs = [2 * gap for plan in plans.values() for gap, regions in enumerate(plan)
                if any(region["net"] == output for region in regions)]
     centre = sum(outputs) / len(outputs)
@@ -127,7 +123,7 @@ def build(name, stage, rules=None, rules_path=None):
     for index, (name_n, name_p) in enumerate(zip(placement.nmos.devices, placement.pmos.devices)):
         gate = stage.pdn.gates[name_n]
         first = index * fold
-        for finger in range(fold):
+        for _ in range(fold):
             gates.append({"input": gate, "group": index, "nmos": name_n, "pmos": name_p,
                           "wn": fingers[name_n], "wp": fingers[name_p]})
         pad = {"gate": first + fold // 2} if fold % 2 else {"gap": first + fold // 2}

@@ -15,14 +15,14 @@ RULES_PATH = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_defau
 # Row interface of the kit's cells, as found by drawing against them. Rule values are never
 # typed here; they are read from the kit's rule file by name.
 ROW = {
-    "height":     3.78,   # CoreSite height
-    "site":       0.48,   # CoreSite width
-    "rail_half":  0.22,   # Metal1 rails 0.44 tall, centred on the row edges
-    "tie_reach":  0.15,   # the kit's rail ties reach this far into a cell
-    "side":       0.30,   # Activ kept this far from a cell side
-    "nwell_y":    1.75,   # NWell lower edge
-    "track":      0.48,   # Metal1 horizontal track pitch
-    "tap_inset":  0.20,   # tie contacts this far inside the rail line
+    "height":        3.78,   # CoreSite height
+    "site":          0.48,   # CoreSite width
+    "rail_half":     0.22,   # Metal1 rails 0.44 tall, centred on the row edges
+    "tie_reach":     0.15,   # the kit's rail ties reach this far into a cell
+    "side":          0.30,   # Activ kept this far from a cell side
+    "nwell_y":       1.75,   # NWell lower edge
+    "track":         0.48,   # Metal1 horizontal track pitch
+    "tap_inset":     0.20,   # tie contacts this far inside the rail line
     "tap_psd_inset": 0.21,   # ptap pSD inset from the sides above the rail band
 }
 

@@ -81,7 +81,8 @@ The configuration is signoff/zupitch.toml. It includes signoff/zupitch.limits.to
 limits. `make test` runs the unit tests, builds the cells and runs `signoff run signoff/zupitch.toml`
 whole, then prints the open rows of signoff/pending and the verdict line. Faults planted by
 tests/faults/*.patch are listed in the configuration and must each turn a passing item into a failing
-one.
+one. `make sweep` draws every gate of the generator at several R* and runs the drawn checks of
+signoff/sweep.toml on them. It is not part of CI.
 
 ## 6. Repository layout
 
