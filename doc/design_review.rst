@@ -71,7 +71,8 @@ The findings below were raised against the plan before any design work.
      - Bitlines and wordlines ran edge to edge inside slices and shorted in mirrored rows.
      - Slices keep pins and Metal2 inset from their edges, and zu_array.rb draws every line
        of the array.
-     - Partly covered. The slice drawer puts no Metal2 within reach of a cell side, and the
+     - Partly covered. tests/test_slices.py holds every Metal2 shape of every generated gate at
+       least half the Metal2 spacing from the cell sides and every pin inside them, and the
        sign-off items lef and abutment pass for both cells in the CI run. The array drawer and
        the tiling deck are not built; row plan:view:tiling_deck on signoff/pending.
    * - DR8
