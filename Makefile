@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------------------------
 
 VENV    ?= .venv
-PYTHON  ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON   = $(VENV)/bin/python
+STAMP    = $(VENV)/.installed
 ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
 CELLS    = zu_rmux_x1 zu_end
 GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
@@ -18,18 +19,20 @@ export PDK_ROOT ?= /opt/pdk
 # Set-up
 # ----------------------------------------------------------------------------------------------
 
-setup:
+setup: $(STAMP)
+
+$(STAMP):
 	@start=$$(date +%s); \
 	  python3 -m venv $(VENV) && \
 	  $(VENV)/bin/pip install --quiet --upgrade pip && \
-	  $(VENV)/bin/pip install --quiet -e '.[test]'; status=$$?; \
+	  $(VENV)/bin/pip install --quiet -e '.[test]' && touch $@; status=$$?; \
 	  echo "time setup: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ----------------------------------------------------------------------------------------------
 # Cells and views
 # ----------------------------------------------------------------------------------------------
 
-cells:
+cells: | $(STAMP)
 	@start=$$(date +%s); \
 	  for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done; \
 	  echo "time cells: $$(( $$(date +%s) - start )) s"
@@ -53,12 +56,12 @@ demo: cells
 	$(ZUPITCH) size '!(A*B+C)' --rn0 10k --rp0 20k --rstar 10k
 	$(ZUPITCH) size '!(D+A*(B+C))' --r 2.42
 
-pytest:
+pytest: | $(STAMP)
 	@start=$$(date +%s); \
 	  PYTHONPATH=src $(PYTHON) -m pytest -q tests; status=$$?; \
 	  echo "time pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-worked:
+worked: | $(STAMP)
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_sizing.py -k "resistance_example or network_m_for_every_device"
 
 signoff: cells
@@ -73,7 +76,7 @@ test: pytest signoff
 	@tail -n 1 build/signoff.txt
 
 # Every gate of the generator at several R*, through the drawn checks
-sweep:
+sweep: | $(STAMP)
 	@for rstar in $(SWEEP); do \
 	  for gate in $(GATES); do $(ZUPITCH) cell $$gate --rstar $$rstar -o build/sweep/$$rstar > /dev/null || exit 1; done; \
 	  $(ZUPITCH) cell zu_end -o build/sweep/$$rstar > /dev/null || exit 1; \

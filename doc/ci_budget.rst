@@ -15,7 +15,8 @@ each group.
 2. Steps of the run
 ===================
 
-The table below gives each step of ``make setup test`` with its run count and its wall time.
+The table below gives each step of ``make setup test``, the test command of that commit, with its run
+count and its wall time.
 
 .. list-table::
    :header-rows: 1

@@ -13,12 +13,13 @@ worked examples and builds the library cells into build/cells. The second passes
 cells and runs the sign-off.
 
 ```
-make setup demo
-make setup test
+make demo
+make test
 ```
 
-`make setup` makes a virtual environment in .venv and installs the package with pip. CI runs
-`bash .ci/run`, which checks the tools below and then calls `make setup test`.
+Both first make a virtual environment in .venv and install the package into it with pip, when that has
+not been done yet (`make setup`). CI runs `bash .ci/run`, which checks the tools below and then calls
+`make test`.
 
 ## 2. Requirements
 
