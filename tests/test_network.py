@@ -125,22 +125,20 @@ def test_top_drains(text, drains):
 # Series counts
 # ----------------------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("text", ["!(A*B*C+D)", "!(D+A*B*C)"])
-def test_path_counts_longer_branch_either_side(text):
+@pytest.mark.parametrize("text, nmos, pmos", [
+    # Longer branch on either side
+    ("!(A*B*C+D)",   {"MN_A": 3, "MN_B": 3, "MN_C": 3, "MN_D": 1}, {"MP_A": 2, "MP_B": 2, "MP_C": 2, "MP_D": 2}),
+    ("!(D+A*B*C)",   {"MN_A": 3, "MN_B": 3, "MN_C": 3, "MN_D": 1}, {"MP_A": 2, "MP_B": 2, "MP_C": 2, "MP_D": 2}),
+    # Through a series group, either order
+    ("!((A+B*C)*D)", {"MN_A": 2, "MN_B": 3, "MN_C": 3, "MN_D": 3}, {"MP_A": 2, "MP_B": 2, "MP_C": 2, "MP_D": 1}),
+    ("!(D*(A+B*C))", {"MN_A": 2, "MN_B": 3, "MN_C": 3, "MN_D": 3}, {"MP_A": 2, "MP_B": 2, "MP_C": 2, "MP_D": 1}),
+])
+def test_path_counts(text, nmos, pmos):
     pdn, pun = _networks(text)
-    assert network.longest(pdn.tree) == 3
-    assert network.path_counts(pdn.tree) == {"MN_A": 3, "MN_B": 3, "MN_C": 3, "MN_D": 1}
-    assert network.longest(pun.tree) == 2
-    assert network.path_counts(pun.tree) == {"MP_A": 2, "MP_B": 2, "MP_C": 2, "MP_D": 2}
-
-
-@pytest.mark.parametrize("text", ["!((A+B*C)*D)", "!(D*(A+B*C))"])
-def test_path_counts_through_a_series_group(text):
-    pdn, pun = _networks(text)
-    assert network.longest(pdn.tree) == 3
-    assert network.path_counts(pdn.tree) == {"MN_A": 2, "MN_B": 3, "MN_C": 3, "MN_D": 3}
-    assert network.longest(pun.tree) == 2
-    assert network.path_counts(pun.tree) == {"MP_A": 2, "MP_B": 2, "MP_C": 2, "MP_D": 1}
+    assert network.longest(pdn.tree) == max(nmos.values())
+    assert network.path_counts(pdn.tree) == nmos
+    assert network.longest(pun.tree) == max(pmos.values())
+    assert network.path_counts(pun.tree) == pmos
 
 
 def test_path_counts_of_the_ratio_example():
