@@ -25,6 +25,7 @@ class Strip:
     devices: list
     starts: list
     regions: list
+    gaps: list
     breaks: int
     output_regions: int
 
@@ -96,8 +97,8 @@ def finger_nets(start, other, fold):
 def strip(network, names, output, fold=1):
     """Least diffusion breaks, then fewest output regions, for devices in this order.
 
-    regions lists the diffusion regions left to right as (net, devices beside it); a break puts two
-    regions between neighbouring gates.
+    regions lists the diffusion regions left to right as (net, devices beside it), and gaps lists the
+    nets of each gap between gates and at both ends; a break puts two regions into one gap.
     """
     options = []
     for name in names:
@@ -124,7 +125,7 @@ def strip(network, names, output, fold=1):
         best = step
     cost, starts = min(best.values(), key=lambda item: item[0])
 
-    regions = []
+    regions, gaps = [], []
     for name, start in zip(names, starts):
         drain, source = network.edges[name]
         nets = finger_nets(start, source if start == drain else drain, fold)
@@ -132,9 +133,14 @@ def strip(network, names, output, fold=1):
             regions[-1][1].append(name)
         else:
             regions.append((nets[0], [name]))
+            if gaps:
+                gaps[-1].append(nets[0])
+            else:
+                gaps.append([nets[0]])
         for net in nets[1:]:
             regions.append((net, [name]))
-    return Strip(list(names), starts, regions, cost[0], cost[1])
+            gaps.append([net])
+    return Strip(list(names), starts, regions, gaps, cost[0], cost[1])
 
 
 # Costs are kept as one integer, breaks first, so that the search compares plain numbers.

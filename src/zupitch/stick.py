@@ -20,23 +20,8 @@ def finger_widths(stage, fold):
 
 
 # ----------------------------------------------------------------------------------------------
-# Diffusion gaps
+# Diffusion regions and tracks
 # ----------------------------------------------------------------------------------------------
-
-def _gaps(strip_plan, network, fold):
-    """Per gap between gates (and at both ends), the regions of one strip left to right."""
-    gaps = []
-    for index, (name, start) in enumerate(zip(strip_plan.devices, strip_plan.starts)):
-        drain, source = network.edges[name]
-        nets = euler.finger_nets(start, source if start == drain else drain, fold)
-        if index == 0:
-            gaps.append([nets[0]])
-        elif gaps[-1][-1] != nets[0]:
-            gaps[-1].append(nets[0])
-        for net in nets[1:]:
-            gaps.append([net])
-    return gaps
-
 
 def _regions(gaps, output, rail):
     counts = {}
@@ -135,8 +120,8 @@ def build(name, stage, rules=None, rules_path=None):
                          "joins one pad per input")
 
     plans = {
-        "nmos": _regions(_gaps(placement.nmos, stage.pdn, fold), stage.output, "VSS"),
-        "pmos": _regions(_gaps(placement.pmos, stage.pun, fold), stage.output, "VDD"),
+        "nmos": _regions(placement.nmos.gaps, stage.output, "VSS"),
+        "pmos": _regions(placement.pmos.gaps, stage.output, "VDD"),
     }
     link = _link_gap(plans, groups, len(gates), stage.output)
     trunks = (_assign_tracks(plans["nmos"], "nmos", stage.output, "VSS", rows.nmos_tracks, link)
