@@ -13,7 +13,7 @@ BUILD    = build/cells
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells views demo test pytest worked signoff sweep clean
+.PHONY: setup cells views demo test pytest worked signoff sweep compare clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -83,6 +83,22 @@ sweep: | $(STAMP)
 	  signoff run signoff/sweep.toml -D rstar=$$rstar --only drc,lvs,lef,pex,abutment \
 	    > build/sweep/$$rstar.txt 2>&1; status=$$?; \
 	  tail -n 1 build/sweep/$$rstar.txt; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# Worst paths of zu_rmux_x1 and sg13g2_a22oi_1, both extracted by the sign-off, at tt and ss
+KIT_AOI22 = sg13g2_a22oi_1
+compare: cells
+	@mkdir -p build/compare
+	@signoff extract signoff/zupitch.toml zu_rmux_x1 $(KIT_AOI22) > build/compare/extract.txt 2>&1 || \
+	  { cat build/compare/extract.txt; exit 1; }
+	@for corner in tt ss; do \
+	  for cell in zu_rmux_x1 $(KIT_AOI22); do \
+	    stick=none; [ $$cell = zu_rmux_x1 ] && stick=$(BUILD)/$$cell/$$cell.stick.json; \
+	    PYTHONPATH=src $(PYTHON) -m zupitch.worstpath $$cell --corner $$corner --function '!(A1*A2+B1*B2)' \
+	      --netlist build/extracted/$$cell.spice --stick $$stick --run-dir build/compare/$$cell.$$corner \
+	      > build/compare/$$cell.$$corner.txt || exit 1; \
+	    echo "$$cell $$corner: $$(tr '\n' ' ' < build/compare/$$cell.$$corner.txt)"; \
+	  done; \
 	done
 
 clean:

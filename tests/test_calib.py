@@ -1,20 +1,28 @@
 # ----------------------------------------------------------------------------------------------
-# test_calib.py: inverter calibration at tt and ss
+# test_calib.py: inverter and stack calibration at tt and ss
 # ----------------------------------------------------------------------------------------------
 
 import math
+import os
+import shutil
+import subprocess
+import tempfile
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from zupitch import calib
 from zupitch.errors import InputError, ToolError
 
+CASES = Path(__file__).with_name("cases")
+WORKERS = 4
+
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def result(request, tmp_path_factory):
     out_dir = tmp_path_factory.mktemp(f"calib_{request.param}")
-    path = calib.calibrate(request.param, out_dir)
+    path = calib.calibrate(request.param, out_dir, workers=WORKERS)
     return path, tomllib.loads(path.read_text())
 
 
@@ -84,6 +92,86 @@ def test_bench_edge_sense():
 
 
 # ----------------------------------------------------------------------------------------------
+# Stacks
+# ----------------------------------------------------------------------------------------------
+
+def test_stack_rows_present(result):
+    _, data = result
+    rows = {row["m"]: row for row in data["stack"]}
+    assert sorted(rows) == [1, 2, 3, 4]
+    assert (rows[1]["rn0_ohm"], rows[1]["rp0_ohm"]) == (data["rn0_ohm"], data["rp0_ohm"])
+    for m, row in rows.items():
+        assert len(row["rn_pos_ohm"]) == len(row["rp_pos_ohm"]) == m
+        assert (row["rn0_ohm"], row["rp0_ohm"]) == (max(row["rn_pos_ohm"]), max(row["rp_pos_ohm"]))
+
+
+@pytest.mark.parametrize("result", ["tt"], indirect=True)
+def test_stack_against_bare_pair(result, tmp_path):
+    _, data = result
+    row = next(row for row in data["stack"] if row["m"] == 2)
+
+    # Bare pair
+    shutil.copy(CASES / "nmos_pair_tt.sp", tmp_path)
+    pdk_root = os.environ.get("PDK_ROOT", calib.DEFAULT_PDK_ROOT)
+    shutil.copy(Path(pdk_root) / calib.PDK / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    env = dict(os.environ, PDK=calib.PDK, PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    log = tmp_path / "ngspice.log"
+    with log.open("w") as handle:
+        subprocess.run(["ngspice", "-b", "nmos_pair_tt.sp"], cwd=tmp_path, env=env, stdout=handle,
+                       stderr=subprocess.STDOUT, timeout=calib.NGSPICE_TIMEOUT, check=True)
+    delays = calib.read_measures(log, ("t_upper", "t_lower"))
+    r0_pair = max(delays.values()) / (math.log(2) * 100e-15) / 2
+
+    # The bare pair lacks the NAND's pMOS drains on the output, about 1% of the load.
+    assert _within(row["rn0_ohm"], r0_pair, 0.05), (row["rn0_ohm"], r0_pair)
+
+
+@pytest.mark.parametrize("values, position", [([7.0, 9.0], 2), ([9.0, 7.0], 1), ([7.0, 9.0, 8.0], 2)])
+def test_slowest_position(values, position):
+    assert calib.slowest_position(values) == (position, values[position - 1])
+
+
+# ----------------------------------------------------------------------------------------------
+# Loader
+# ----------------------------------------------------------------------------------------------
+
+def test_load_reads_written_file(result):
+    path, data = result
+    table = calib.load(data["corner"], path.parent)
+    assert (table.rn0, table.rp0) == (data["rn0_ohm"], data["rp0_ohm"])
+    assert table.unit_ohm("nmos", 1) == data["rn0_ohm"]
+    assert table.unit_ohm("pmos", 4) == data["stack"][-1]["rp0_ohm"]
+
+
+def test_load_depth_past_table(result):
+    path, data = result
+    table = calib.load(data["corner"], path.parent)
+    with pytest.raises(InputError, match=r"m = 5, it holds m = 1, 2, 3, 4") as caught:
+        table.unit_ohm("nmos", 5)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "missing"),
+    ('corner = "tt"\nrn0_ohm = 81#23\n[[stack\n', "not TOML"),
+    ('corner = "tt"\nvdd = 1.2\ntemp_c = 25.0\nrn0_ohm = 8123.3\nrp0_ohm = 14699.4\n',
+     r"no \[\[stack\]\] rows"),
+])
+def test_load_bad_file_raises(tmp_path, text, reason):
+    path = tmp_path / "tt.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(InputError, match=rf"{reason}.*run `zupitch calib --corner tt`") as caught:
+        calib.load("tt", tmp_path)
+    assert str(path) in str(caught.value)
+
+
+def test_load_unknown_corner_raises():
+    with pytest.raises(InputError, match="nokit"):
+        calib.load("nokit")
+
+
+# ----------------------------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------------------------
 
@@ -138,6 +226,17 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
     with pytest.raises(ToolError, match="ngspice"):
         calib.calibrate("tt", tmp_path / "out")
     assert not (tmp_path / "out" / "tt.toml").exists()
+
+
+def test_failed_stack_run_keeps_log(tmp_path, monkeypatch):
+    bench = tmp_path / "calib_stack.sp"
+    text = calib.STACK_BENCH.read_text()
+    bench.write_text(text.replace("targ v(out) val={{ half_vdd }}", "targ v(out) val=5"))
+    monkeypatch.setattr(calib, "STACK_BENCH", bench)
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    with pytest.raises(ToolError, match="failed") as caught:
+        calib.measure("tt", workers=WORKERS)
+    assert caught.value.log.is_file()
 
 
 def test_unknown_corner_raises(tmp_path):

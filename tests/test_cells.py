@@ -118,7 +118,7 @@ def test_recipe_rstar_given_again_is_accepted(tmp_path, monkeypatch):
     # Stop the build at the drawing step, which comes after the R* check
     monkeypatch.setattr(cells.shutil, "which", lambda command: None)
     with pytest.raises(ToolError, match="klayout not found"):
-        cells.build_cell("zu_rmux_x1", rstar=6e3, out_dir=tmp_path / "cells")
+        cells.build_cell("zu_rmux_x1", rstar=10e3, out_dir=tmp_path / "cells")
 
 
 def test_unknown_cell(tmp_path):
@@ -130,7 +130,7 @@ def test_unknown_cell(tmp_path):
 
 def test_rstar_against_recipe(tmp_path):
     out_dir = tmp_path / "cells"
-    with pytest.raises(InputError, match="recipe sets R\\* = 6k, not 20000"):
+    with pytest.raises(InputError, match="recipe sets R\\* = 10k, not 20000"):
         cells.build_cell("zu_rmux_x1", rstar=20e3, out_dir=out_dir)
     assert _entries(out_dir) == []
 
@@ -148,7 +148,7 @@ def test_missing_calibration(tmp_path, monkeypatch, name, rstar):
 
 def test_unknown_corner(tmp_path):
     out_dir = tmp_path / "cells"
-    with pytest.raises(InputError, match="calibration .*nokit.toml"):
+    with pytest.raises(InputError, match="corner 'nokit': unknown"):
         cells.build_cell("nand2", rstar=6e3, out_dir=out_dir, corner="nokit")
     assert _entries(out_dir) == []
 

@@ -10,6 +10,7 @@ from types import SimpleNamespace
 import pytest
 
 from zupitch import cli, logic, sizing, stick, template
+from zupitch.errors import InputError
 
 KIT = ["--rn0", "10k", "--rp0", "20k"]
 Row = namedtuple("Row", "kind gate m z w_um clamped")
@@ -160,6 +161,49 @@ def test_positive_function_takes_two_stages():
 def test_mode_name(options, mode):
     report = sizing.size_expression("!(A*B)", **options)
     assert sizing.format_report(report).splitlines()[1] == f"mode: {mode}"
+
+
+# ----------------------------------------------------------------------------------------------
+# Stack depth
+# ----------------------------------------------------------------------------------------------
+
+class _Table:
+    """R0(m) rising with depth in the pull-up and falling in the pull-down, as at tt."""
+
+    corner = "tt"
+    r0 = {"nmos": {1: 8000.0, 2: 7600.0, 3: 7500.0}, "pmos": {1: 15000.0, 2: 15500.0, 3: 16000.0}}
+
+    def unit_ohm(self, kind, m):
+        if m not in self.r0[kind]:
+            raise InputError(f"no calibration at stack depth {m}")
+        return self.r0[kind][m]
+
+
+def test_network_sized_with_r0_of_its_depth():
+    stage = _stage("!(A*B+C)", rstar=10e3, table=_Table())
+    z = {device.name: device.z for device in stage.devices}
+    assert z["MN_C"] == pytest.approx(2 * 7600 / 10e3)
+    assert z["MP_C"] == pytest.approx(2 * 15500 / 10e3)
+
+
+def test_predicted_path_takes_r0_of_each_depth():
+    # C alone is one deep and A*B two deep, so they take different R0
+    stage = _stage("!(A*B+C)", rn0=10e3, rp0=20e3, rstar=10e3, predict=_Table())
+    widths = {device.name: device.w_um for device in stage.devices}
+    single = 8000 * sizing.W0_UM / widths["MN_C"]
+    stacked = 7600 * sizing.W0_UM * (1 / widths["MN_A"] + 1 / widths["MN_B"])
+    assert stage.predicted_ohm["nmos"] == pytest.approx(max(single, stacked))
+    assert stage.worst_ohm["nmos"] == pytest.approx(10e3)
+
+
+def test_deeper_than_calibration_fails():
+    with pytest.raises(InputError, match="stack depth 4"):
+        _stage("!(A*B*C*D)", rstar=10e3, table=_Table())
+
+
+def test_report_prints_prediction():
+    report = sizing.size_expression("!(A*B)", rn0=10e3, rp0=20e3, rstar=10e3, predict=_Table())
+    assert "predicted worst path at tt from R0(m): nmos 7.60k, pmos 7.50k" in sizing.format_report(report)
 
 
 # ----------------------------------------------------------------------------------------------

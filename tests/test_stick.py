@@ -23,9 +23,8 @@ def _rules():
 
 @functools.cache
 def _stage(gate, rstar):
-    rn0, rp0 = cells.calibration("tt")
     function, _, _ = logic.core(cells.GATES[gate])
-    return sizing.size_stage(function, "Y", rn0=rn0, rp0=rp0, rstar=RSTARS[rstar])
+    return sizing.size_stage(function, "Y", rstar=RSTARS[rstar], table=cells.calibration("tt"))
 
 
 @functools.cache

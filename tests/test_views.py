@@ -26,9 +26,8 @@ MODELS = {"nmos": ("sg13_lv_nmos", "VSS"), "pmos": ("sg13_lv_pmos", "VDD")}
 
 
 def _sized(gate, rstar):
-    rn0, rp0 = cells.calibration("tt")
     function, _, _ = logic.core(cells.GATES[gate])
-    stage = sizing.size_stage(function, "Y", rn0=rn0, rp0=rp0, rstar=rstar)
+    stage = sizing.size_stage(function, "Y", rstar=rstar, table=cells.calibration("tt"))
     return stage, stick.build(gate, stage)
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# calib.py: Rn0 and Rp0 from an inverter bench
+# calib.py: unit resistances from inverter and stack benches
 # ----------------------------------------------------------------------------------------------
 
 import math
@@ -8,7 +8,9 @@ import re
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import InitVar, dataclass
 from pathlib import Path
 
 import jinja2
@@ -39,6 +41,7 @@ LOAD_FF          = 100.0
 RAMP_PS          = 20.0              # 10 to 90%
 FULL_RAMP_PS     = RAMP_PS / 0.8     # 0 to 100%
 Z_VALUES         = (1, 2, 4, 8)
+STACK_DEPTHS     = (1, 2, 3, 4)
 RISE_AT_NS       = 1.0
 WIDTH_NS         = 10.0
 MAX_STEP_PS      = 5.0
@@ -46,7 +49,11 @@ SETTLED_FRACTION = 0.01
 NGSPICE_TIMEOUT  = 300
 DEFAULT_PDK_ROOT = "/opt/pdk"
 
-BENCH = Path(__file__).resolve().parents[2] / "benches" / "calib_inv.sp"
+ROOT        = Path(__file__).resolve().parents[2]
+BENCH       = ROOT / "benches" / "calib_inv.sp"
+STACK_BENCH = ROOT / "benches" / "calib_stack.sp"
+CALIB_DIR   = ROOT / "tech" / "calib"
+NETWORKS    = ("nmos", "pmos")
 
 
 @dataclass(frozen=True)
@@ -56,6 +63,7 @@ class _Setup:
     env:     dict
     init:    Path
     bench:   jinja2.Template
+    stack:   jinja2.Template
 
 
 # ----------------------------------------------------------------------------------------------
@@ -111,42 +119,22 @@ def _prepare(corner_name):
     if ngspice is None:
         raise ToolError("ngspice not found on PATH")
 
-    try:
-        bench = jinja2.Template(BENCH.read_text(), undefined=jinja2.StrictUndefined, trim_blocks=True,
-                                lstrip_blocks=True, keep_trailing_newline=True)
-    except OSError as exc:
-        raise ToolError(f"bench {BENCH} unreadable: {exc.strerror}") from None
-
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=PDK, PDK_ROOT=str(pdk_root))
-    return _Setup(corner, ngspice, env, init, bench)
+    return _Setup(corner, ngspice, env, init, _template(BENCH), _template(STACK_BENCH))
 
 
-def _run(setup, analysis, z, names):
-    corner = setup.corner
-    deck_text = setup.bench.render(
-        corner        = corner.name,
-        analysis      = analysis,
-        z             = z,
-        model_library = MODEL_LIBRARY,
-        section       = corner.section,
-        temp_c        = f"{corner.temp_c:g}",
-        vdd           = f"{corner.vdd:g}",
-        half_vdd      = f"{corner.vdd / 2:g}",
-        w_um          = f"{z * W0_UM:.3f}",
-        l_um          = f"{L_UM:.3f}",
-        load_ff       = f"{z * LOAD_FF:g}",
-        full_ramp_ps  = f"{FULL_RAMP_PS:g}",
-        rise_at_ns    = f"{RISE_AT_NS:g}",
-        width_ns      = f"{WIDTH_NS:g}",
-        fall_at_ns    = f"{RISE_AT_NS + FULL_RAMP_PS / 1000 + WIDTH_NS:g}",
-        period_ns     = f"{4 * WIDTH_NS:g}",
-        stop_ns       = f"{2 * RISE_AT_NS + 2 * WIDTH_NS:g}",
-        max_step_ps   = f"{MAX_STEP_PS:g}",
-    )
+def _template(path):
+    try:
+        return jinja2.Template(path.read_text(), undefined=jinja2.StrictUndefined, trim_blocks=True,
+                               lstrip_blocks=True, keep_trailing_newline=True)
+    except OSError as exc:
+        raise ToolError(f"bench {path} unreadable: {exc.strerror}") from None
 
-    # Run folder
-    run_dir = Path(tempfile.mkdtemp(prefix=f"zupitch-calib-{corner.name}-{analysis}-z{z}-"))
-    deck = run_dir / "calib_inv.sp"
+
+def _simulate(setup, deck_name, label, deck_text, names):
+    """Run one deck in its own folder and return its named measures. The folder of a failed run stays."""
+    run_dir = Path(tempfile.mkdtemp(prefix=f"zupitch-calib-{setup.corner.name}-{label}-"))
+    deck = run_dir / deck_name
     log = run_dir / "ngspice.log"
     deck.write_text(deck_text)
     shutil.copyfile(setup.init, run_dir / ".spiceinit")
@@ -164,8 +152,40 @@ def _run(setup, analysis, z, names):
     if result.returncode != 0:
         raise ToolError(f"ngspice exited with {result.returncode}", log=log)
 
-    # Keep the folder of a failed run, so the log named in the error can still be read.
-    values = read_measures(log, names)
+    return run_dir, log, read_measures(log, names)
+
+
+def _timing():
+    return dict(
+        full_ramp_ps = f"{FULL_RAMP_PS:g}",
+        rise_at_ns   = f"{RISE_AT_NS:g}",
+        width_ns     = f"{WIDTH_NS:g}",
+        fall_at_ns   = f"{RISE_AT_NS + FULL_RAMP_PS / 1000 + WIDTH_NS:g}",
+        edge_end_ns  = f"{RISE_AT_NS + FULL_RAMP_PS / 1000:g}",
+        period_ns    = f"{4 * WIDTH_NS:g}",
+        stop_ns      = f"{2 * RISE_AT_NS + 2 * WIDTH_NS:g}",
+        max_step_ps  = f"{MAX_STEP_PS:g}",
+    )
+
+
+def _run(setup, analysis, z, names):
+    corner = setup.corner
+    deck_text = setup.bench.render(
+        corner        = corner.name,
+        analysis      = analysis,
+        z             = z,
+        model_library = MODEL_LIBRARY,
+        section       = corner.section,
+        temp_c        = f"{corner.temp_c:g}",
+        vdd           = f"{corner.vdd:g}",
+        half_vdd      = f"{corner.vdd / 2:g}",
+        w_um          = f"{z * W0_UM:.3f}",
+        l_um          = f"{L_UM:.3f}",
+        load_ff       = f"{z * LOAD_FF:g}",
+        **_timing(),
+    )
+
+    run_dir, log, values = _simulate(setup, "calib_inv.sp", f"{analysis}-z{z}", deck_text, names)
     for name, value in values.items():
         if name != "vout_low" and value <= 0:
             raise ToolError(f"measure {name} = {value:g} is not above zero", log=log)
@@ -176,9 +196,65 @@ def _run(setup, analysis, z, names):
     return values
 
 
+def _run_stack(setup, network, m, k):
+    corner = setup.corner
+    if network == "nmos":
+        gate, name, on_level = f"NAND-{m}", "tphl", corner.vdd
+    else:
+        gate, name, on_level = f"NOR-{m}", "tplh", 0.0
+    deck_text = setup.stack.render(
+        corner        = corner.name,
+        network       = network,
+        gate          = gate,
+        m             = m,
+        k             = k,
+        model_library = MODEL_LIBRARY,
+        section       = corner.section,
+        temp_c        = f"{corner.temp_c:g}",
+        vdd           = f"{corner.vdd:g}",
+        half_vdd      = f"{corner.vdd / 2:g}",
+        on_level      = f"{on_level:g}",
+        off_level     = f"{corner.vdd - on_level:g}",
+        w_um          = f"{W0_UM:.3f}",
+        l_um          = f"{L_UM:.3f}",
+        load_ff       = f"{LOAD_FF:g}",
+        **_timing(),
+    )
+
+    run_dir, log, values = _simulate(setup, "calib_stack.sp", f"{network}-m{m}-k{k}", deck_text,
+                                     (name, "vout_start"))
+    if values[name] <= 0:
+        raise ToolError(f"measure {name} = {values[name]:g} is not above zero", log=log)
+    if abs(values["vout_start"] - on_level) > SETTLED_FRACTION * corner.vdd:
+        raise ToolError(f"output at {values['vout_start']:g} V before the input edge, not at {on_level:g} V",
+                        log=log)
+    shutil.rmtree(run_dir)
+    return values[name]
+
+
+def _run_all(jobs, workers):
+    """Run every job on a thread pool. The first failure cancels the jobs not yet started and is raised."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(*job): key for key, job in jobs.items()}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return results
+
+
 # ----------------------------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------------------------
+
+def slowest_position(values):
+    """Position from the output (1 upwards) and value of the largest entry, the first of equal ones."""
+    index = max(range(len(values)), key=lambda position: values[position])
+    return index + 1, values[index]
+
 
 @dataclass(frozen=True)
 class Calibration:
@@ -187,12 +263,19 @@ class Calibration:
     idsat_p_a:  float
     tphl_s:     dict
     tplh_s:     dict
+    stack_s:    dict
 
     def rn(self, z=1):
         return self.tphl_s[z] / (math.log(2) * z * LOAD_FF * 1e-15)
 
     def rp(self, z=1):
         return self.tplh_s[z] / (math.log(2) * z * LOAD_FF * 1e-15)
+
+    def stack_ohm(self, network, m):
+        """R(m, k)/m at every position k, from the output to the rail."""
+        if m == 1:
+            return [self.rn() if network == "nmos" else self.rp()]
+        return [t / (math.log(2) * LOAD_FF * 1e-15) / m for t in self.stack_s[network, m]]
 
     @property
     def rn0_dc(self):
@@ -203,19 +286,26 @@ class Calibration:
         return 0.75 * self.corner.vdd / self.idsat_p_a
 
 
-def measure(corner_name):
-    """Run the saturation-current bench and the transient bench at every Z for one corner."""
+def measure(corner_name, workers=None):
+    """Run the saturation-current bench, the inverter at every Z and every stack position for one corner."""
     setup = _prepare(corner_name)
 
-    currents = _run(setup, "op", 1, ("idsat_n", "idsat_p"))
-
-    tphl, tplh = {}, {}
+    # Jobs
+    jobs = {"op": (_run, setup, "op", 1, ("idsat_n", "idsat_p"))}
     for z in Z_VALUES:
-        delays = _run(setup, "tran", z, ("tphl", "tplh", "vout_low"))
-        tphl[z] = delays["tphl"]
-        tplh[z] = delays["tplh"]
+        jobs["tran", z] = (_run, setup, "tran", z, ("tphl", "tplh", "vout_low"))
+    for network in NETWORKS:
+        for m in STACK_DEPTHS[1:]:
+            for k in range(1, m + 1):
+                jobs[network, m, k] = (_run_stack, setup, network, m, k)
 
-    return Calibration(setup.corner, currents["idsat_n"], currents["idsat_p"], tphl, tplh)
+    results = _run_all(jobs, workers or os.cpu_count() or 1)
+
+    tphl = {z: results["tran", z]["tphl"] for z in Z_VALUES}
+    tplh = {z: results["tran", z]["tplh"] for z in Z_VALUES}
+    stack = {(network, m): [results[network, m, k] for k in range(1, m + 1)]
+             for network in NETWORKS for m in STACK_DEPTHS[1:]}
+    return Calibration(setup.corner, results["op"]["idsat_n"], results["op"]["idsat_p"], tphl, tplh, stack)
 
 
 def format_table(cal):
@@ -232,6 +322,18 @@ def format_table(cal):
     ]
     for z in Z_VALUES:
         lines.append(f"{z:<14}{cal.rn(z) * z:>12.0f}{cal.rp(z) * z:>12.0f}")
+
+    # Stacks
+    lines += [
+        "",
+        f"{'m':<14}{'R0n(m) ohm':>12}{'R0n(m)/Rn0':>12}{'slowest k':>12}"
+        f"{'R0p(m) ohm':>12}{'R0p(m)/Rp0':>12}{'slowest k':>12}",
+    ]
+    for m in STACK_DEPTHS:
+        kn, r0n = slowest_position(cal.stack_ohm("nmos", m))
+        kp, r0p = slowest_position(cal.stack_ohm("pmos", m))
+        lines.append(f"{m:<14}{r0n:>12.0f}{r0n / cal.rn():>12.3f}{kn:>12}"
+                     f"{r0p:>12.0f}{r0p / cal.rp():>12.3f}{kp:>12}")
     return "\n".join(lines)
 
 
@@ -274,16 +376,28 @@ def format_toml(cal):
             f"rn_times_z_ohm = {cal.rn(z) * z:.1f}",
             f"rp_times_z_ohm = {cal.rp(z) * z:.1f}",
         ]
+    for m in STACK_DEPTHS:
+        rn_pos = cal.stack_ohm("nmos", m)
+        rp_pos = cal.stack_ohm("pmos", m)
+        lines += [
+            "",
+            "[[stack]]",
+            f"m          = {m}",
+            f"rn0_ohm    = {slowest_position(rn_pos)[1]:.1f}",
+            f"rp0_ohm    = {slowest_position(rp_pos)[1]:.1f}",
+            f"rn_pos_ohm = [{', '.join(f'{r:.1f}' for r in rn_pos)}]",
+            f"rp_pos_ohm = [{', '.join(f'{r:.1f}' for r in rp_pos)}]",
+        ]
     return "\n".join(lines) + "\n"
 
 
-def calibrate(corner, out_dir):
+def calibrate(corner, out_dir, workers=None):
     """Measure one corner, print its table and write out_dir/CORNER.toml. Returns the path."""
     out_dir = Path(out_dir)
     if out_dir.exists() and not out_dir.is_dir():
         raise InputError(f"output folder {out_dir}: not a folder")
 
-    cal = measure(corner)
+    cal = measure(corner, workers)
     print(format_table(cal))
 
     # Write and rename
@@ -299,3 +413,84 @@ def calibrate(corner, out_dir):
         Path(temporary).unlink(missing_ok=True)
         raise
     return path
+
+
+# ----------------------------------------------------------------------------------------------
+# Loading
+# ----------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Table:
+    corner: str
+    vdd:    float
+    temp_c: float
+    rn0:    float
+    rp0:    float
+    r0:     dict
+    path:   InitVar[Path | None] = None
+
+    def __post_init__(self, path):
+        object.__setattr__(self, "_source", path or f"corner {self.corner}")
+
+    def unit_ohm(self, kind, m):
+        """R0(m) of a stack of m equal devices, its slowest position."""
+        depths = self.r0.get(kind)
+        if depths is None:
+            raise InputError(f"network {kind!r}: unknown, use {' or '.join(NETWORKS)}")
+        if m not in depths:
+            held = ", ".join(str(depth) for depth in sorted(depths))
+            raise InputError(f"calibration {self._source}: no stack of depth m = {m}, it holds m = {held}")
+        return depths[m]
+
+
+def load(corner, folder=None):
+    """Read the table that `zupitch calib` wrote for one corner."""
+    if corner not in CORNERS:
+        raise InputError(f"corner {corner!r}: unknown, use {' or '.join(CORNERS)}")
+    path = Path(CALIB_DIR if folder is None else folder) / f"{corner}.toml"
+
+    def fail(reason):
+        return InputError(f"calibration {path}: {reason}, run `zupitch calib --corner {corner}`")
+
+    def number(row, key, where="", positive=True):
+        value = row.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or (positive and value <= 0):
+            raise fail(f"{where}{key} missing or not a {'positive ' if positive else ''}number")
+        return float(value)
+
+    # File
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise fail("missing") from None
+    except OSError as exc:
+        raise fail(f"unreadable ({exc.strerror})") from None
+    except UnicodeDecodeError:
+        raise fail("not text") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise fail(f"not TOML ({exc})") from None
+    if data.get("corner") != corner:
+        raise fail(f"corner {data.get('corner')!r} where {corner!r} is expected")
+
+    # Stack rows
+    rows = data.get("stack")
+    if not isinstance(rows, list) or not rows:
+        raise fail("no [[stack]] rows")
+    r0 = {network: {} for network in NETWORKS}
+    for row in rows:
+        if not isinstance(row, dict):
+            raise fail("[[stack]] row not a table")
+        m = row.get("m")
+        if isinstance(m, bool) or not isinstance(m, int) or m < 1:
+            raise fail("[[stack]] row with m missing or below 1")
+        if m in r0["nmos"]:
+            raise fail(f"two [[stack]] rows for m = {m}")
+        r0["nmos"][m] = number(row, "rn0_ohm", f"[[stack]] m = {m}: ")
+        r0["pmos"][m] = number(row, "rp0_ohm", f"[[stack]] m = {m}: ")
+    missing = [m for m in STACK_DEPTHS if m not in r0["nmos"]]
+    if missing:
+        raise fail(f"no [[stack]] row for m = {', '.join(str(m) for m in missing)}")
+
+    return Table(corner, number(data, "vdd"), number(data, "temp_c", positive=False), number(data, "rn0_ohm"),
+                 number(data, "rp0_ohm"), r0, path=path)

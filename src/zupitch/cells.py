@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from zupitch import logic, sizing, stick, views
+from zupitch import calib, logic, sizing, stick, views
 from zupitch.errors import InputError, ToolError
 from zupitch.units import parse_value
 
@@ -31,12 +31,7 @@ KLAYOUT_TIMEOUT = 300
 
 
 def calibration(corner):
-    path = CALIB_DIR / f"{corner}.toml"
-    try:
-        data = tomllib.loads(path.read_text())
-        return data["rn0_ohm"], data["rp0_ohm"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as exc:
-        raise InputError(f"calibration {path}: {exc}; run zupitch calib --corner {corner}") from None
+    return calib.load(corner, CALIB_DIR)
 
 
 def recipe(name):
@@ -117,11 +112,11 @@ def _build_gate(name, spec, rstar, corner, work):
     corner = corner or "tt"
     if rstar is None:
         raise InputError(f"cell {name}: give --rstar")
-    rn0, rp0 = calibration(corner)
+    table = calibration(corner)
     function, stages, _ = logic.core(expression)
     if stages != 1:
         raise InputError(f"cell {name}: {expression} takes two stages; the slice drawer takes one")
-    stage = sizing.size_stage(function, "Y", rn0=rn0, rp0=rp0, rstar=rstar)
+    stage = sizing.size_stage(function, "Y", rstar=rstar, table=table)
     plan = stick.build(name, stage)
 
     stick_path = stick.write(plan, work / f"{name}.stick.json")

@@ -29,22 +29,31 @@ def _resistance(text):
 # ----------------------------------------------------------------------------------------------
 
 def _cmd_size(args):
-    from zupitch import sizing
+    from zupitch import calib, sizing
 
-    if args.r is not None and any(v is not None for v in (args.rn0, args.rp0, args.rstar)):
-        raise InputError("size: give either --r or --rn0, --rp0 and --rstar")
-    if args.r is None and any(v is None for v in (args.rn0, args.rp0, args.rstar)):
-        raise InputError("size: resistance mode needs --rn0, --rp0 and --rstar (or give --r)")
+    explicit = (args.rn0, args.rp0)
+    if args.r is not None and any(v is not None for v in (*explicit, args.rstar, args.corner)):
+        raise InputError("size: give either --r or --rstar with --rn0 and --rp0 or --corner")
     if args.r is not None and args.each:
         raise InputError("size: --each belongs to resistance mode")
     if args.r is not None:
         ratio = parse_value(args.r)
         if ratio <= 0:
             raise InputError(f"--r {args.r}: must be above zero")
-        report = sizing.size_expression(args.expr, ratio=ratio)
+        print(sizing.format_report(sizing.size_expression(args.expr, ratio=ratio)))
+        return 0
+
+    if args.rstar is None or (None in explicit and args.corner is None):
+        raise InputError("size: resistance mode needs --rstar with --rn0 and --rp0 or --corner (or give --r)")
+    if None in explicit and explicit != (None, None):
+        raise InputError("size: give both --rn0 and --rp0, or neither with --corner")
+    table = calib.load(args.corner) if args.corner is not None else None
+    if args.rn0 is not None:
+        options = dict(rn0=_resistance(args.rn0), rp0=_resistance(args.rp0))
     else:
-        report = sizing.size_expression(args.expr, rn0=_resistance(args.rn0), rp0=_resistance(args.rp0),
-                                        rstar=_resistance(args.rstar), each=args.each)
+        options = dict(table=table)
+    report = sizing.size_expression(args.expr, rstar=_resistance(args.rstar), each=args.each, predict=table,
+                                    **options)
     print(sizing.format_report(report))
     return 0
 
@@ -82,6 +91,7 @@ def build_parser():
     size.add_argument("--rstar")
     size.add_argument("--r")
     size.add_argument("--each", action="store_true")
+    size.add_argument("--corner", choices=["tt", "ss"])
     size.set_defaults(func=_cmd_size)
 
     calib = sub.add_parser("calib", help="measure Rn0 and Rp0 at one corner")

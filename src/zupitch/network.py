@@ -107,6 +107,18 @@ def longest(tree):
     return sum(lengths) if isinstance(tree, Series) else max(lengths)
 
 
+def paths(tree):
+    """Every series path across the tree, as lists of devices from the top node down."""
+    if isinstance(tree, Device):
+        return [[tree]]
+    if isinstance(tree, Parallel):
+        return [path for child in tree.children for path in paths(child)]
+    found = [[]]
+    for child in tree.children:
+        found = [head + tail for head in found for tail in paths(child)]
+    return found
+
+
 def path_counts(tree, outside=0, result=None):
     """Per device, the devices on the longest series path from output to rail through it."""
     result = {} if result is None else result

@@ -32,6 +32,7 @@ class Stage:
     placement: euler.Placement
     devices: list = field(default_factory=list)
     worst_ohm: dict = field(default_factory=dict)
+    predicted_ohm: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -40,6 +41,7 @@ class Report:
     mode: str
     stages: list
     rstar: float = None
+    corner: str = None
 
 
 def width_um(z):
@@ -47,23 +49,29 @@ def width_um(z):
     return math.ceil(round(z * W0_UM / GRID_UM, 6)) * GRID_UM
 
 
-def _worst_path(tree, unit_ohm, width_of):
-    """Worst series path resistance of the drawn widths."""
-    if isinstance(tree, network.Device):
-        return unit_ohm * W0_UM / width_of[tree.name]
-    values = [_worst_path(child, unit_ohm, width_of) for child in tree.children]
-    return sum(values) if isinstance(tree, network.Series) else max(values)
+def worst_path(tree, unit_ohm, width_of):
+    """Worst series path resistance of the given widths, each path taking the unit of its depth."""
+    return max(sum(unit_ohm(len(path)) * W0_UM / width_of[device.name] for device in path)
+               for path in network.paths(tree))
+
+
+def _unit(kind, fixed, table):
+    if fixed is not None:
+        return lambda m: fixed
+    return lambda m: table.unit_ohm(kind, m)
 
 
 # ----------------------------------------------------------------------------------------------
 # One stage
 # ----------------------------------------------------------------------------------------------
 
-def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, each=False):
+def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, each=False, table=None,
+               predict=None):
     pdn, pun = network.networks(function, output)
     placement = euler.place(pdn, pun)
     stage = Stage(output, logic.inputs(function), pdn, pun, placement)
-    for net, unit_ohm, factor in ((pdn, rn0, 1.0), (pun, rp0, ratio)):
+    for net, fixed, factor in ((pdn, rn0, 1.0), (pun, rp0, ratio)):
+        unit = _unit(net.kind, fixed, table)
         per_device = network.path_counts(net.tree)
         worst = network.longest(net.tree)
         width_of = {}
@@ -73,7 +81,7 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
                 z = m * factor
             else:
                 m = per_device[device.name] if each else worst
-                z = m * unit_ohm / rstar
+                z = m * unit(m) / rstar
             z = round(z, 9)
             clamped = z < 1.0
             z = max(z, 1.0)
@@ -81,19 +89,27 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
             stage.devices.append(Sized(device.name, net.kind, device.gate, m, z, width_of[device.name],
                                        clamped))
         if ratio is None:
-            stage.worst_ohm[net.kind] = _worst_path(net.tree, unit_ohm, width_of)
+            stage.worst_ohm[net.kind] = worst_path(net.tree, unit, width_of)
+        if predict is not None:
+            stage.predicted_ohm[net.kind] = worst_path(net.tree, _unit(net.kind, None, predict), width_of)
     return stage
 
 
-def size_expression(text, rn0=None, rp0=None, rstar=None, ratio=None, each=False):
+def size_expression(text, rn0=None, rp0=None, rstar=None, ratio=None, each=False, table=None,
+                    predict=None):
     function, stages, _ = logic.core(text)
-    options = dict(rn0=rn0, rp0=rp0, rstar=rstar, ratio=ratio, each=each)
+    options = dict(rn0=rn0, rp0=rp0, rstar=rstar, ratio=ratio, each=each, table=table, predict=predict)
     if stages == 1:
         sized = [size_stage(function, "Y", **options)]
     else:
         sized = [size_stage(function, "YB", **options), size_stage(logic.Var("YB"), "Y", **options)]
-    mode = "ratio" if ratio is not None else ("resistance, per device" if each else "resistance")
-    return Report(text, mode, sized, rstar)
+    if ratio is not None:
+        mode = "ratio"
+    else:
+        mode = "resistance, per device" if each else "resistance"
+        if rn0 is None:
+            mode += f", R0(m) of {table.corner}"
+    return Report(text, mode, sized, rstar, predict.corner if predict is not None else None)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -123,6 +139,9 @@ def format_report(report):
         if stage.worst_ohm:
             lines.append(f"worst path: nmos {_kohm(stage.worst_ohm['nmos'])}, pmos "
                          f"{_kohm(stage.worst_ohm['pmos'])} (R* {_kohm(report.rstar)})")
+        if stage.predicted_ohm:
+            lines.append(f"predicted worst path at {report.corner} from R0(m): nmos "
+                         f"{_kohm(stage.predicted_ohm['nmos'])}, pmos {_kohm(stage.predicted_ohm['pmos'])}")
         on_n, on_p = stage.pdn.output_devices(), stage.pun.output_devices()
         lines.append(f"output drains: {len(on_n) + len(on_p)} (nmos {len(on_n)}, pmos {len(on_p)}) "
                      f"{' '.join(on_n + on_p)}")

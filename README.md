@@ -29,7 +29,7 @@ The tools below must be on the machine. They are not installed by pip.
 |------|-----|
 | Python 3.11 with venv | the package, its tests and the console script `zupitch` |
 | KLayout 0.30 (`klayout`) | draws the slices with klayout/zu_slice.rb |
-| ngspice 45 | the calibration bench |
+| ngspice 45 | the calibration and worst-path benches |
 | Magic and Netgen | extraction and LVS inside the sign-off |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
@@ -46,14 +46,21 @@ this release are listed below.
 
 | Command | Result |
 |---------|--------|
-| `zupitch size EXPR --rn0 R --rp0 R --rstar R [--each]` | m, Z and W of every device, the gate order and the output drains |
+| `zupitch size EXPR --rn0 R --rp0 R --rstar R [--each] [--corner C]` | m, Z and W of every device, the gate order and the output drains |
+| `zupitch size EXPR --corner C --rstar R [--each]` | the same, sized with R0(m) of the calibration of corner C |
 | `zupitch size EXPR --r R` | the same in ratio mode |
-| `zupitch calib --corner tt` | tech/calib/tt.toml with Rn0, Rp0, r and the bench conditions |
-| `zupitch cell NAME [--rstar R] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
+| `zupitch calib --corner C [--out DIR]` | tech/calib/C.toml with Rn0, Rp0, r, R0(m) for m = 1 to 4 and the bench conditions |
+| `zupitch cell NAME [--rstar R] [--corner C] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
 
-EXPR uses `!` for NOT, `*` for AND and `+` for OR. Values take SPICE suffixes (10k, 6k, 50f). NAME is a
-library cell with a recipe under cells/ or one of the gates inv, nand2, nor2, aoi21, aoi22, oai21 and
-oai22, which need `--rstar`.
+EXPR uses `!` for NOT, `*` for AND and `+` for OR. Values take SPICE suffixes (10k, 6k, 50f). C is tt or
+ss. NAME is a library cell with a recipe under cells/ or one of the gates inv, nand2, nor2, aoi21,
+aoi22, oai21 and oai22, which need `--rstar`.
+
+A stack of m devices is slower or faster than m single devices, so the calibration measures R0(m), the
+resistance of a stack of m equal devices divided by m. `zupitch cell` sizes each network with R0 of the
+depth of its worst path, always from the checkout's tech/calib. `zupitch size` with explicit `--rn0` and
+`--rp0` uses those values at every depth, and with `--corner` it also prints the worst path that R0(m)
+of that corner predicts.
 
 The worked example below sizes an AOI21 in resistance mode.
 
@@ -70,7 +77,7 @@ The library of this release holds the cells below. Both are row cells on CoreSit
 
 | Cell | Function | Sizing |
 |------|----------|--------|
-| zu_rmux_x1 | Y = !(A1·A2 + B1·B2), the first level of the read tree | R* = 6 kOhm at tt |
+| zu_rmux_x1 | Y = !(A1·A2 + B1·B2), the first level of the read tree | R* = 10 kOhm at tt (drive x1) |
 | zu_end | tap and end slice, ntap1 to VDD and ptap1 to VSS | none |
 
 Their recipes are in cells/NAME/recipe.toml, and their LEF abstracts are committed in lef/. The
@@ -82,8 +89,14 @@ The configuration is signoff/zupitch.toml. It includes signoff/zupitch.limits.to
 limits. `make test` runs the unit tests, builds the cells and runs `signoff run signoff/zupitch.toml`
 whole, then prints the open rows of signoff/pending and the verdict line. Faults planted by
 tests/faults/*.patch are listed in the configuration and must each turn a passing item into a failing
-one. `make sweep` draws every gate of the generator at several R* and runs the drawn checks of
-signoff/sweep.toml on them. It is not part of CI.
+one. The spec rows run the project's worst-path bench (`python -m zupitch.worstpath`) on every library
+gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up path within 0.90 to 1.10
+of the path that R0(m) predicts for the drawn widths.
+
+Two targets are not part of CI. `make sweep` draws every gate of the generator at several R* and runs
+the drawn checks of signoff/sweep.toml on them. `make compare` runs the worst-path bench on zu_rmux_x1
+and on the kit's sg13g2_a22oi_1, both extracted by `signoff extract`, at tt and ss, and writes the
+figures to build/compare.
 
 ## 6. Repository layout
 
@@ -91,9 +104,9 @@ The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, views, cells, calib, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, views, cells, calib, worstpath, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
-| benches/ | SPICE benches |
+| benches/ | SPICE benches of the calibration and the worst-path bench |
 | cells/ | recipes of the library cells |
 | lef/ | committed LEF abstracts, each naming its generator |
 | tech/calib/ | committed calibration per corner |
