@@ -39,9 +39,9 @@ The limits of the template are given below for the kit's rule values.
      - 0.30 um or more
 
 The generator's gates inv, nand2, nor2, aoi21, aoi22, oai21 and oai22 were drawn at R* of 2, 3, 4, 10,
-20 and 40 kOhm, which folds them into one to four fingers, and passed the sign-off items drc, lvs, lef,
-pex and abutment at every R* in the run of ``make sweep``. Only zu_rmux_x1 and zu_end are library cells
-of this release.
+20 and 40 kOhm, which folds them into one to four fingers. They passed the sign-off items drc, lvs, lef,
+pex and abutment at every R* in the run of ``make sweep`` on commit fa57ddf. Only zu_rmux_x1 and
+zu_end are library cells of this release.
 
 3. zu_rmux_x1
 =============
@@ -76,8 +76,9 @@ The pins are listed below in the order of the schematic's subcircuit and of the 
 3.3 Sizing
 ----------
 
-The cell is sized in resistance mode for R* = 6 kOhm with the tt calibration (Rn0 = 8123 Ohm,
-Rp0 = 14699 Ohm). Both networks have two devices in series, so every device gets m = 2.
+The cell has drive x1 and is sized in resistance mode for R* = 10 kOhm with the tt calibration. Both
+networks have two devices in series, so every device gets m = 2 and the stack resistances R0n(2) and
+R0p(2) of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -85,22 +86,63 @@ Rp0 = 14699 Ohm). Both networks have two devices in series, so every device gets
    * - Network
      - Z
      - W drawn
-     - Fingers
      - Worst path from drawn widths
    * - nMOS
-     - 2.71
-     - 0.82 um
-     - 2 x 0.41 um
-     - 5.94 kOhm
+     - 1.53
+     - 0.46 um
+     - 9.95 kOhm
    * - pMOS
-     - 4.90
-     - 1.47 um
-     - 2 x 0.735 um
-     - 6.00 kOhm
+     - 3.03
+     - 0.91 um
+     - 9.99 kOhm
 
-The pMOS width exceeds the 1.24 um strip, so both networks are folded into two fingers and the cell is
-12 sites wide. The simulated worst path against R* is measured with the characteriser of the next
-release.
+Both widths fit their strips unfolded, so the cell is 7 sites wide.
+
+3.4 Worst paths
+---------------
+
+The worst pull-down and pull-up paths are simulated on the netlist that ``signoff extract`` writes, with
+100 fF on the output and a 20 ps input ramp. Every input is switched under every state of the other
+inputs that lets it move the output, and the slowest path of each network is kept. The path
+resistance is t_pd/(ln 2 · 100 fF). The prediction is the worst path of the drawn widths with R0(m) of
+the same corner. The sign-off holds the ratio of the two within 0.90 to 1.10 at both corners in the
+spec rows zu_rmux_x1_pull_down and zu_rmux_x1_pull_up.
+
+The table below gives the figures of ``make compare`` on commit fa57ddf. The ratios equal the spec
+figures of the sign-off run of ``bash .ci/run`` on a clean clone of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Network
+     - Simulated
+     - Predicted
+     - Ratio
+   * - tt
+     - pull-down
+     - 10.57 kOhm
+     - 9.95 kOhm
+     - 1.062
+   * - tt
+     - pull-up
+     - 10.84 kOhm
+     - 9.99 kOhm
+     - 1.085
+   * - ss
+     - pull-down
+     - 17.77 kOhm
+     - 17.08 kOhm
+     - 1.040
+   * - ss
+     - pull-up
+     - 17.03 kOhm
+     - 16.30 kOhm
+     - 1.045
+
+The slowest input of both networks is B2, whose device lies next to the rail, so the inner node of its
+stack is charged as well. The schematic of the cell pulls up through 1.102 of its prediction at tt,
+which is just outside the band. This is a listed miss of the unit tests and a row of signoff/pending.
 
 4. zu_end
 =========
@@ -113,8 +155,9 @@ sign-off configuration names it as the tap of every tapless cell.
 ==========================
 
 The comparison below sets zu_rmux_x1 beside the kit's cell of the same function. The area of
-zu_rmux_x1 is the figure zu_rmux_x1.area_um2 of the sign-off run of ``make test`` (report.json), and the
-kit's area is the one of its typical Liberty, sg13g2_stdcell_typ_1p20V_25C.
+zu_rmux_x1 is the figure zu_rmux_x1.area_um2 of the sign-off run of ``bash .ci/run`` on a clean clone of
+commit fa57ddf (report.json). The kit's area is the one of its typical Liberty,
+sg13g2_stdcell_typ_1p20V_25C. The kit's widths are read from its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -124,14 +167,88 @@ kit's area is the one of its typical Liberty, sg13g2_stdcell_typ_1p20V_25C.
      - nMOS W
      - pMOS W
    * - zu_rmux_x1
-     - 21.773 um2
-     - 0.82 um
-     - 1.47 um
+     - 12.701 um2
+     - 0.46 um
+     - 0.91 um
    * - sg13g2_a22oi_1
      - 10.8486 um2
      - 0.74 um
      - 1.12 um
 
-zu_rmux_x1 is twice the kit cell's area. Its pull-up is 31% wider, which forces the fold, and the fold
-adds a diffusion break and contacted gaps between the fingers. Delay, capacitance, leakage and energy
-follow with the Liberty of the next release.
+zu_rmux_x1 is one site wider than the kit cell although its devices are narrower. The slice template of
+section 2 sets this width, and the template at the kit's density is an open row of signoff/pending.
+
+Drive x1 is set for supply current, not to match the kit, so zu_rmux_x1 is the weaker cell. The table
+below gives the worst paths of both cells from the same bench and the same extraction, from ``make
+compare`` on commit fa57ddf, and the ratio of zu_rmux_x1 to the kit cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Network
+     - zu_rmux_x1
+     - sg13g2_a22oi_1
+     - Ratio
+   * - tt
+     - pull-down
+     - 10.57 kOhm
+     - 6.47 kOhm
+     - 1.63
+   * - tt
+     - pull-up
+     - 10.84 kOhm
+     - 9.07 kOhm
+     - 1.19
+   * - ss
+     - pull-down
+     - 17.77 kOhm
+     - 10.70 kOhm
+     - 1.66
+   * - ss
+     - pull-up
+     - 17.03 kOhm
+     - 14.24 kOhm
+     - 1.20
+
+Delay, capacitance, leakage and energy follow with the Liberty of the characterisation release.
+
+6. Calibration
+==============
+
+The unit resistances come from the benches of ``zupitch calib``. A Z = 1 inverter gives Rn0 and Rp0. A
+NAND of m equal Z = 1 devices gives R0n(m), and a NOR of m gives R0p(m), each divided by m and taken at
+the slowest position of the switching device. The table below gives the values of tech/calib/tt.toml and
+tech/calib/ss.toml, as written by ``zupitch calib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - m
+     - R0n(m) tt
+     - R0p(m) tt
+     - R0n(m) ss
+     - R0p(m) ss
+   * - 1
+     - 8123 Ohm
+     - 14699 Ohm
+     - 13799 Ohm
+     - 23744 Ohm
+   * - 2
+     - 7631 Ohm
+     - 15155 Ohm
+     - 13098 Ohm
+     - 24720 Ohm
+   * - 3
+     - 7504 Ohm
+     - 15351 Ohm
+     - 12935 Ohm
+     - 25107 Ohm
+   * - 4
+     - 7473 Ohm
+     - 15499 Ohm
+     - 12915 Ohm
+     - 25377 Ohm
+
+A pMOS stack is a few percent slower per device than a single device, and an nMOS stack is 5 to 8%
+faster. The slowest position is always the one next to the rail.

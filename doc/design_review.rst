@@ -5,8 +5,9 @@ zupitch design review table
 1. Scope
 ========
 
-This table holds the findings of the design review of the plan (DR1 to DR11) and the cases of the
-second review of the plan (SR1 and SR2). Each row gives the failing case, its severity, the fix or the
+This table holds the findings of the design review of the plan (DR1 to DR11), the findings of the
+review of the second form of release step 1 (DR12 to DR16) and the cases of the second review of the
+plan (SR1 and SR2). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose part is not built yet says so and
 stays open, with its row on signoff/pending.
 
@@ -98,10 +99,70 @@ The findings below were raised against the plan before any design work.
        simulated against R*.
      - tests/test_calib.py. The R·Z check at Z = 8 misses for the nMOS (11.0% at tt, 14.0% at ss
        against a 10% limit) and is a listed miss in tests/misses.txt and row
-       plan:figure:rn_times_z. The AOI22 simulation comes with the characteriser; row
-       plan:spec:aoi22_worst_path.
+       plan:figure:rn_times_z. The sized AOI22 is simulated as DR16 states.
 
-3. Cases of the second review
+3. Findings of the review of the second form
+============================================
+
+The findings below were raised against the second form of release step 1, which brings drive x1,
+sizing by stack depth and gate slices at the kit's density.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR12
+     - high
+     - At R* = 9 kOhm the two-deep pMOS stack of the AOI22 needs more than the 1.12 um strip, so
+       zu_rmux_x1 folds, and a higher R* clamps a one-deep nMOS at W0 well under R*. No R* met both
+       the strip and a 10% band around R*.
+     - Drive x1 is 10 kOhm and x2 is 5 kOhm. The strips hold at least 0.74 and 1.12 um. The band is
+       taken around the predicted worst path, which lies below R* only where a device is clamped.
+     - zu_rmux_x1 is sized for 10 kOhm (cells/zu_rmux_x1/recipe.toml) and its pMOS is 0.91 um
+       unfolded, because the measured R0p(2) is 1.031 Rp0 rather than the review's 1.176. The band
+       is the spec rows zu_rmux_x1_pull_down and zu_rmux_x1_pull_up. The strips of the current
+       template hold 0.66 and 1.24 um; row plan:template:density on signoff/pending.
+   * - DR13
+     - high
+     - The mindelay rival at a fixed stage effort of 4 sizes its last read NAND2 for 42 input loads
+       where RDATA carries 3 to 5, so the noise target is judged against a rival that is not minimum
+       delay.
+     - Each rival path keeps its twin's topology and input capacitance and takes (G·H)^(1/N) from
+       its extracted load. The rival's read delay is printed beside the zu macro's.
+     - Open. The noise study is not built; row plan:study:noise_mindelay on signoff/pending.
+   * - DR14
+     - medium
+     - Two Metal2 tracks cannot reach every pin at the 7 phases of sites and tracks without pins
+       0.99 um wide, and a pin check on a 7-site grid fails a correct macro of another bit pitch.
+     - Pins are no smaller than the kit's and are placed for pin access at every phase and flip,
+       shown by a routed block. The tiling deck checks pins against the macro's own grid.
+     - Open. Rows plan:template:pin_access and plan:view:tiling_deck on signoff/pending.
+   * - DR15
+     - medium
+     - The plan said that an x1 cell is never weaker than the kit's x1. At 10 kOhm zu_rmux_x1 pulls
+       down 1.55 times slower than sg13g2_a22oi_1, and an x1 inverter 2.5 times slower than
+       sg13g2_inv_1.
+     - Drive x1 is set for supply current, and the datasheet gives each cell's path ratios against
+       its kit counterpart.
+     - doc/datasheet.rst, section 5, from ``make compare`` on commit fa57ddf. zu_rmux_x1 pulls down
+       1.63 times and pulls up 1.19 times slower than sg13g2_a22oi_1 at tt.
+   * - DR16
+     - medium
+     - Sized with the single-device R0, the first-form AOI22 pulled up 17.6% above R* after
+       extraction, outside the 10% band.
+     - R0(m) of stacks of 2, 3 and 4 devices is calibrated at both corners, and each network is
+       sized with R0 of its worst path's depth.
+     - The spec rows zu_rmux_x1_pull_down and zu_rmux_x1_pull_up of the sign-off, at tt and ss, with
+       the fault path_sum_ignored. tests/test_calib.py compares R0n(2) with the plain deck
+       tests/cases/nmos_pair_tt.sp. tests/test_worstpath.py simulates the schematic, whose pull-up
+       at 1.102 of its prediction is a listed miss and row plan:figure:aoi22_schematic.
+
+4. Cases of the second review
 =============================
 
 The cases below were found by reading the plan. Both held when the plan was read again, and neither

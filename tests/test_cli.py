@@ -91,3 +91,14 @@ def test_good_input_prints_report(capsys, options):
     out, err = capsys.readouterr()
     assert err == ""
     assert out.splitlines()[0] == "function: !(A*B+C)"
+
+
+@pytest.mark.parametrize("options, mode", [
+    (["--rn0", "10k", "--rp0", "20k", "--rstar", "10k", "--corner", "ss"],  "resistance"),
+    (["--rstar", "10k", "--corner", "ss"],                                  "resistance, R0(m) of ss"),
+])
+def test_corner_prints_prediction(capsys, options, mode):
+    assert cli.main(["size", "!(A*B+C)", *options]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[1] == f"mode: {mode}"
+    assert sum(line.startswith("predicted worst path at ss from R0(m): nmos ") for line in out) == 1
