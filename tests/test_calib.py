@@ -3,16 +3,13 @@
 # ----------------------------------------------------------------------------------------------
 
 import math
-import os
-import shutil
-import subprocess
 import tempfile
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from zupitch import calib
+from zupitch import calib, spice
 from zupitch.errors import InputError, ToolError
 
 CASES = Path(__file__).with_name("cases")
@@ -111,15 +108,8 @@ def test_stack_against_bare_pair(result, tmp_path):
     row = next(row for row in data["stack"] if row["m"] == 2)
 
     # Bare pair
-    shutil.copy(CASES / "nmos_pair_tt.sp", tmp_path)
-    pdk_root = os.environ.get("PDK_ROOT", calib.DEFAULT_PDK_ROOT)
-    shutil.copy(Path(pdk_root) / calib.PDK / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    env = dict(os.environ, PDK=calib.PDK, PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
-    log = tmp_path / "ngspice.log"
-    with log.open("w") as handle:
-        subprocess.run(["ngspice", "-b", "nmos_pair_tt.sp"], cwd=tmp_path, env=env, stdout=handle,
-                       stderr=subprocess.STDOUT, timeout=calib.NGSPICE_TIMEOUT, check=True)
-    delays = calib.read_measures(log, ("t_upper", "t_lower"))
+    log = spice.run(spice.simulator(), tmp_path, "nmos_pair_tt.sp", (CASES / "nmos_pair_tt.sp").read_text())
+    delays = spice.read_measures(log, ("t_upper", "t_lower"))
     r0_pair = max(delays.values()) / (math.log(2) * 100e-15) / 2
 
     # The bare pair lacks the NAND's pMOS drains on the output, about 1% of the load.
@@ -190,7 +180,7 @@ ngspice-45 done
 def test_parser_reads_good_log(tmp_path):
     log = tmp_path / "ngspice.log"
     log.write_text(GOOD_LOG)
-    assert calib.read_measures(log, ("tphl", "tplh")) == {"tphl": 5.630662e-10, "tplh": 1.018886e-09}
+    assert spice.read_measures(log, ("tphl", "tplh")) == {"tphl": 5.630662e-10, "tplh": 1.018886e-09}
 
 
 @pytest.mark.parametrize("text", [
@@ -202,7 +192,7 @@ def test_garbled_log_raises(tmp_path, text):
     log = tmp_path / "ngspice.log"
     log.write_text(text)
     with pytest.raises(ToolError) as caught:
-        calib.read_measures(log, ("tphl", "tplh"))
+        spice.read_measures(log, ("tphl", "tplh"))
     assert caught.value.log == log
 
 
@@ -215,7 +205,7 @@ def test_failed_measure_raises(tmp_path, failed):
     log = tmp_path / "ngspice.log"
     log.write_text(failed + GOOD_LOG.replace("tphl", "tphx"))
     with pytest.raises(ToolError, match="tphl failed") as caught:
-        calib.read_measures(log, ("tphl", "tplh"))
+        spice.read_measures(log, ("tphl", "tplh"))
     assert caught.value.log == log
 
 

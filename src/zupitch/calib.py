@@ -4,9 +4,7 @@
 
 import math
 import os
-import re
 import shutil
-import subprocess
 import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -15,7 +13,9 @@ from pathlib import Path
 
 import jinja2
 
+from zupitch import spice
 from zupitch.errors import InputError, ToolError
+from zupitch.spice import read_measures
 
 
 @dataclass(frozen=True)
@@ -31,7 +31,6 @@ CORNERS = {
     "ss": Corner("ss", "mos_ss", 1.08, 125.0),
 }
 
-PDK              = "ihp-sg13g2"
 MODEL_LIBRARY    = "cornerMOSlv.lib"
 NMOS             = "sg13_lv_nmos"
 PMOS             = "sg13_lv_pmos"
@@ -46,8 +45,6 @@ RISE_AT_NS       = 1.0
 WIDTH_NS         = 10.0
 MAX_STEP_PS      = 5.0
 SETTLED_FRACTION = 0.01
-NGSPICE_TIMEOUT  = 300
-DEFAULT_PDK_ROOT = "/opt/pdk"
 
 ROOT        = Path(__file__).resolve().parents[2]
 BENCH       = ROOT / "benches" / "calib_inv.sp"
@@ -58,47 +55,10 @@ NETWORKS    = ("nmos", "pmos")
 
 @dataclass(frozen=True)
 class _Setup:
-    corner:  Corner
-    ngspice: str
-    env:     dict
-    init:    Path
-    bench:   jinja2.Template
-    stack:   jinja2.Template
-
-
-# ----------------------------------------------------------------------------------------------
-# Log parsing
-# ----------------------------------------------------------------------------------------------
-
-def read_measures(log, names):
-    """Return the named results of an ngspice log as floats. Missing, failed or odd values raise."""
-    log = Path(log)
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as exc:
-        raise ToolError(f"ngspice log unreadable: {exc.strerror}", log=log) from None
-
-    values = {}
-    for name in names:
-        failed = re.compile(rf"^\s*(?:error:\s*measure|\.meas\w*\s+\w+)\s+{re.escape(name)}\b.*failed",
-                            re.IGNORECASE | re.MULTILINE)
-        if failed.search(text):
-            raise ToolError(f"measure {name} failed", log=log)
-
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
-        if not found:
-            raise ToolError(f"measure {name} missing", log=log)
-        token = found[-1]
-        if token.lower().startswith("failed"):
-            raise ToolError(f"measure {name} failed", log=log)
-        try:
-            value = float(token)
-        except ValueError:
-            raise ToolError(f"measure {name} unparsed: {token!r}", log=log) from None
-        if not math.isfinite(value):
-            raise ToolError(f"measure {name} not finite: {token}", log=log)
-        values[name] = value
-    return values
+    corner:    Corner
+    simulator: spice.Simulator
+    bench:     jinja2.Template
+    stack:     jinja2.Template
 
 
 # ----------------------------------------------------------------------------------------------
@@ -110,79 +70,45 @@ def _prepare(corner_name):
     if corner is None:
         raise InputError(f"corner {corner_name!r}: unknown, use {' or '.join(CORNERS)}")
 
-    pdk_root = Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT))
-    init = pdk_root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise InputError(f"PDK_ROOT {pdk_root}: no {PDK} ngspice setup at {init}")
-
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise ToolError("ngspice not found on PATH")
-
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=PDK, PDK_ROOT=str(pdk_root))
-    return _Setup(corner, ngspice, env, init, _template(BENCH), _template(STACK_BENCH))
-
-
-def _template(path):
-    try:
-        return jinja2.Template(path.read_text(), undefined=jinja2.StrictUndefined, trim_blocks=True,
-                               lstrip_blocks=True, keep_trailing_newline=True)
-    except OSError as exc:
-        raise ToolError(f"bench {path} unreadable: {exc.strerror}") from None
+    return _Setup(corner, spice.simulator(), spice.template(BENCH), spice.template(STACK_BENCH))
 
 
 def _simulate(setup, deck_name, label, deck_text, names):
     """Run one deck in its own folder and return its named measures. The folder of a failed run stays."""
     run_dir = Path(tempfile.mkdtemp(prefix=f"zupitch-calib-{setup.corner.name}-{label}-"))
-    deck = run_dir / deck_name
-    log = run_dir / "ngspice.log"
-    deck.write_text(deck_text)
-    shutil.copyfile(setup.init, run_dir / ".spiceinit")
-
-    # ngspice
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run([setup.ngspice, "-b", deck.name], cwd=run_dir, env=setup.env,
-                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"ngspice timed out after {NGSPICE_TIMEOUT} s", log=log) from None
-        except OSError as exc:
-            raise ToolError(f"ngspice did not start: {exc.strerror}", log=log) from None
-    if result.returncode != 0:
-        raise ToolError(f"ngspice exited with {result.returncode}", log=log)
-
+    log = spice.run(setup.simulator, run_dir, deck_name, deck_text)
     return run_dir, log, read_measures(log, names)
 
 
-def _timing():
+def _conditions(corner):
+    """Models, supply and edge timing that every calibration deck shares."""
     return dict(
-        full_ramp_ps = f"{FULL_RAMP_PS:g}",
-        rise_at_ns   = f"{RISE_AT_NS:g}",
-        width_ns     = f"{WIDTH_NS:g}",
-        fall_at_ns   = f"{RISE_AT_NS + FULL_RAMP_PS / 1000 + WIDTH_NS:g}",
-        edge_end_ns  = f"{RISE_AT_NS + FULL_RAMP_PS / 1000:g}",
-        period_ns    = f"{4 * WIDTH_NS:g}",
-        stop_ns      = f"{2 * RISE_AT_NS + 2 * WIDTH_NS:g}",
-        max_step_ps  = f"{MAX_STEP_PS:g}",
+        corner        = corner.name,
+        model_library = MODEL_LIBRARY,
+        section       = corner.section,
+        temp_c        = f"{corner.temp_c:g}",
+        vdd           = f"{corner.vdd:g}",
+        half_vdd      = f"{corner.vdd / 2:g}",
+        l_um          = f"{L_UM:.3f}",
+        full_ramp_ps  = f"{FULL_RAMP_PS:g}",
+        rise_at_ns    = f"{RISE_AT_NS:g}",
+        width_ns      = f"{WIDTH_NS:g}",
+        fall_at_ns    = f"{RISE_AT_NS + FULL_RAMP_PS / 1000 + WIDTH_NS:g}",
+        edge_end_ns   = f"{RISE_AT_NS + FULL_RAMP_PS / 1000:g}",
+        period_ns     = f"{4 * WIDTH_NS:g}",
+        stop_ns       = f"{2 * RISE_AT_NS + 2 * WIDTH_NS:g}",
+        max_step_ps   = f"{MAX_STEP_PS:g}",
     )
 
 
 def _run(setup, analysis, z, names):
     corner = setup.corner
     deck_text = setup.bench.render(
-        corner        = corner.name,
         analysis      = analysis,
         z             = z,
-        model_library = MODEL_LIBRARY,
-        section       = corner.section,
-        temp_c        = f"{corner.temp_c:g}",
-        vdd           = f"{corner.vdd:g}",
-        half_vdd      = f"{corner.vdd / 2:g}",
         w_um          = f"{z * W0_UM:.3f}",
-        l_um          = f"{L_UM:.3f}",
         load_ff       = f"{z * LOAD_FF:g}",
-        **_timing(),
+        **_conditions(corner),
     )
 
     run_dir, log, values = _simulate(setup, "calib_inv.sp", f"{analysis}-z{z}", deck_text, names)
@@ -203,22 +129,15 @@ def _run_stack(setup, network, m, k):
     else:
         gate, name, on_level = f"NOR-{m}", "tplh", 0.0
     deck_text = setup.stack.render(
-        corner        = corner.name,
         network       = network,
         gate          = gate,
         m             = m,
         k             = k,
-        model_library = MODEL_LIBRARY,
-        section       = corner.section,
-        temp_c        = f"{corner.temp_c:g}",
-        vdd           = f"{corner.vdd:g}",
-        half_vdd      = f"{corner.vdd / 2:g}",
         on_level      = f"{on_level:g}",
         off_level     = f"{corner.vdd - on_level:g}",
         w_um          = f"{W0_UM:.3f}",
-        l_um          = f"{L_UM:.3f}",
         load_ff       = f"{LOAD_FF:g}",
-        **_timing(),
+        **_conditions(corner),
     )
 
     run_dir, log, values = _simulate(setup, "calib_stack.sp", f"{network}-m{m}-k{k}", deck_text,

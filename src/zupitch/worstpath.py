@@ -7,16 +7,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from zupitch import calib, cells, logic, network, sizing
+from zupitch import calib, cells, logic, network, sizing, spice
 from zupitch.errors import InputError, ToolError
 
 BENCH            = Path(__file__).resolve().parents[2] / "benches" / "worst_path.sp"
@@ -28,8 +24,6 @@ WIDTH_NS         = 10.0              # five time constants of a 20 kOhm path int
 MAX_STEP_PS      = 5.0
 SETTLED_FRACTION = 0.01
 MAX_INPUTS       = 6
-NGSPICE_TIMEOUT  = 600
-PDK              = "ihp-sg13g2"
 BAND             = (0.90, 1.10)      # measured over predicted worst path
 SUPPLIES         = {"VDD": "vdd", "VSS": "0"}
 OUTPUT           = "Y"
@@ -133,11 +127,7 @@ def render(cell, corner, vdd, header, names, found):
     missing = [pin for pin in [OUTPUT, *SUPPLIES, found[0].pin, *dict(found[0].held)] if pin not in names]
     if missing:
         raise InputError(f"cell {cell}: ports {' '.join(missing)} missing from its .subckt line")
-    try:
-        template = jinja2.Template(BENCH.read_text(), undefined=jinja2.StrictUndefined, trim_blocks=True,
-                                   lstrip_blocks=True, keep_trailing_newline=True)
-    except OSError as exc:
-        raise ToolError(f"bench {BENCH} unreadable: {exc.strerror}") from None
+    template = spice.template(BENCH)
     fall_at_ns = RISE_AT_NS + FULL_RAMP_PS / 1000 + WIDTH_NS
     rows = [dict(index=case.index, label=case.label, held=case.held, first=case.first, second=case.second,
                  nodes=_nodes(case, names)) for case in found]
@@ -166,37 +156,13 @@ def render(cell, corner, vdd, header, names, found):
 
 def simulate(deck_text, run_dir):
     """Run one deck in run_dir and return its log. A failing run raises ToolError naming the log."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise ToolError("ngspice not found on PATH")
-    pdk_root = Path(os.environ.get("PDK_ROOT") or calib.DEFAULT_PDK_ROOT)
-    init = pdk_root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise InputError(f"PDK_ROOT {pdk_root}: no {PDK} ngspice setup at {init}")
-
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / "worst_path.sp"
-    log = run_dir / "worst_path.log"
-    deck.write_text(deck_text)
-    shutil.copyfile(init, run_dir / ".spiceinit")
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=PDK, PDK_ROOT=str(pdk_root))
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
-                                    stdout=handle, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"ngspice timed out after {NGSPICE_TIMEOUT} s", log=log) from None
-        except OSError as exc:
-            raise ToolError(f"ngspice did not start: {exc.strerror}", log=log) from None
-    if result.returncode != 0:
-        raise ToolError(f"ngspice exited with {result.returncode}", log=log)
-    return log
+    return spice.run(spice.simulator(), run_dir, "worst_path.sp", deck_text, log_name="worst_path.log")
 
 
 def paths(log, found, vdd):
     """Pull-down and pull-up paths of every case, from the log's measures."""
     names = [f"{kind}_{case.index}" for case in found for kind in ("first", "second", "before", "after")]
-    values = calib.read_measures(log, names)
+    values = spice.read_measures(log, names)
     measured = {"nmos": [], "pmos": []}
     for case in found:
         start = 0.0 if case.first == "rise" else vdd

@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------------------------
+# spice.py: ngspice runs in their own folders
+# ----------------------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from zupitch.errors import InputError, ToolError
+
+PDK              = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = "/opt/pdk"
+TIMEOUT          = 600
+
+
+@dataclass(frozen=True)
+class Simulator:
+    ngspice: str
+    init:    Path
+    env:     dict
+
+
+def simulator():
+    """ngspice and the kit's start-up file, or a clear failure."""
+    pdk_root = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    init = pdk_root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise InputError(f"PDK_ROOT {pdk_root}: no {PDK} ngspice setup at {init}")
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise ToolError("ngspice not found on PATH")
+
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=PDK, PDK_ROOT=str(pdk_root))
+    return Simulator(ngspice, init, env)
+
+
+def template(path):
+    try:
+        return jinja2.Template(Path(path).read_text(), undefined=jinja2.StrictUndefined, trim_blocks=True,
+                               lstrip_blocks=True, keep_trailing_newline=True)
+    except OSError as exc:
+        raise ToolError(f"bench {path} unreadable: {exc.strerror}") from None
+
+
+def run(sim, run_dir, deck_name, deck_text, log_name="ngspice.log"):
+    """Run one deck single-threaded in run_dir and return its log. A failed run raises ToolError."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / deck_name
+    log = run_dir / log_name
+    deck.write_text(deck_text)
+    shutil.copyfile(sim.init, run_dir / ".spiceinit")
+
+    with log.open("w") as handle:
+        try:
+            result = subprocess.run([sim.ngspice, "-b", deck.name], cwd=run_dir, env=sim.env,
+                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise ToolError(f"ngspice timed out after {TIMEOUT} s", log=log) from None
+        except OSError as exc:
+            raise ToolError(f"ngspice did not start: {exc.strerror}", log=log) from None
+    if result.returncode != 0:
+        raise ToolError(f"ngspice exited with {result.returncode}", log=log)
+    return log
+
+
+# ----------------------------------------------------------------------------------------------
+# Log parsing
+# ----------------------------------------------------------------------------------------------
+
+def read_measures(log, names):
+    """Return the named results of an ngspice log as floats. Missing, failed or odd values raise."""
+    log = Path(log)
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as exc:
+        raise ToolError(f"ngspice log unreadable: {exc.strerror}", log=log) from None
+
+    values = {}
+    for name in names:
+        failed = re.compile(rf"^\s*(?:error:\s*measure|\.meas\w*\s+\w+)\s+{re.escape(name)}\b.*failed",
+                            re.IGNORECASE | re.MULTILINE)
+        if failed.search(text):
+            raise ToolError(f"measure {name} failed", log=log)
+
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+        if not found:
+            raise ToolError(f"measure {name} missing", log=log)
+        token = found[-1]
+        if token.lower().startswith("failed"):
+            raise ToolError(f"measure {name} failed", log=log)
+        try:
+            value = float(token)
+        except ValueError:
+            raise ToolError(f"measure {name} unparsed: {token!r}", log=log) from None
+        if not math.isfinite(value):
+            raise ToolError(f"measure {name} not finite: {token}", log=log)
+        values[name] = value
+    return values
