@@ -15,14 +15,14 @@ from pathlib import Path
 from zupitch import calib, cells, logic, network, sizing, spice
 from zupitch.errors import InputError, ToolError
 
+# Load, edge and settling as in the calibration, so that a path compares with R0(m)
 BENCH            = Path(__file__).resolve().parents[2] / "benches" / "worst_path.sp"
-LOAD_FF          = 100.0
-RAMP_PS          = 20.0              # 10 to 90%
-FULL_RAMP_PS     = RAMP_PS / 0.8     # 0 to 100%
-RISE_AT_NS       = 1.0
-WIDTH_NS         = 10.0              # five time constants of a 20 kOhm path into the load
-MAX_STEP_PS      = 5.0
-SETTLED_FRACTION = 0.01
+LOAD_FF          = calib.LOAD_FF
+FULL_RAMP_PS     = calib.FULL_RAMP_PS
+RISE_AT_NS       = calib.RISE_AT_NS
+WIDTH_NS         = calib.WIDTH_NS    # five time constants of a 20 kOhm path into the load
+MAX_STEP_PS      = calib.MAX_STEP_PS
+SETTLED_FRACTION = calib.SETTLED_FRACTION
 MAX_INPUTS       = 6
 BAND             = (0.90, 1.10)      # measured over predicted worst path
 SUPPLIES         = {"VDD": "vdd", "VSS": "0"}
@@ -102,8 +102,7 @@ def ports(netlist, cell):
     match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
     if match is None:
         raise InputError(f"netlist {netlist}: no .subckt {cell}")
-    names = [token for token in match.group(1).split() if "=" not in token]
-    return names
+    return [token for token in match.group(1).split() if "=" not in token]
 
 
 def _nodes(case, names):
