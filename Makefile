@@ -10,10 +10,11 @@ CELLS    = zu_rmux_x1 zu_end
 GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
 SWEEP    = 2k 3k 4k 10k 20k 40k
 BUILD    = build/cells
+CORNERS  = tt ss
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells views demo test pytest worked signoff sweep compare clean
+.PHONY: setup cells lib views demo test pytest worked signoff sweep compare clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -37,8 +38,18 @@ cells: | $(STAMP)
 	  for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done; \
 	  echo "time cells: $$(( $$(date +%s) - start )) s"
 
+# Extraction by the sign-off, then tables at both corners
+lib: cells
+	@start=$$(date +%s); \
+	  signoff extract signoff/zupitch.toml $(CELLS) > build/extract.txt 2>&1 || { cat build/extract.txt; exit 1; }; \
+	  $(ZUPITCH) char build --corners $$(echo $(CORNERS) | tr ' ' ',') || exit 1; \
+	  echo "time lib: $$(( $$(date +%s) - start )) s"
+
 # Refresh the committed views from a fresh build
-views: cells
+views: lib
+	@mkdir -p lib && for corner in $(CORNERS); do \
+	  cp build/lib/zupitch_$$corner.lib lib/zupitch_$$corner.lib && echo "wrote lib/zupitch_$$corner.lib"; \
+	done
 	@for cell in $(CELLS); do \
 	  cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef && echo "wrote lef/$$cell.lef"; \
 	  for view in spice v; do \
@@ -64,7 +75,7 @@ pytest: | $(STAMP)
 worked: | $(STAMP)
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_sizing.py -k "resistance_example or network_m_for_every_device"
 
-signoff: cells
+signoff: lib
 	@start=$$(date +%s); \
 	  signoff run signoff/zupitch.toml > build/signoff.txt 2>&1; status=$$?; \
 	  cat build/signoff.txt; \

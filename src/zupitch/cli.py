@@ -76,6 +76,18 @@ def _cmd_cell(args):
     return 0
 
 
+def _cmd_char(args):
+    from zupitch import char
+
+    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    if not corners:
+        raise InputError("char: --corners names no corner")
+    names = [name.strip() for name in args.cells.split(",") if name.strip()] if args.cells else None
+    for path in char.run(Path(args.dir), corners, names):
+        print(f"wrote {path}")
+    return 0
+
+
 # ----------------------------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------------------------
@@ -105,6 +117,12 @@ def build_parser():
     cell.add_argument("--corner", choices=["tt", "ss"])
     cell.add_argument("-o", required=True)
     cell.set_defaults(func=_cmd_cell)
+
+    char = sub.add_parser("char", help="characterise the built cells into Liberty")
+    char.add_argument("dir")
+    char.add_argument("--corners", default="tt,ss")
+    char.add_argument("--cells")
+    char.set_defaults(func=_cmd_char)
 
     return parser
 

@@ -1,0 +1,246 @@
+# ----------------------------------------------------------------------------------------------
+# test_icarus.py: zero-delay cell models against the kit's models
+# ----------------------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+import pytest
+
+ROOT       = Path(__file__).resolve().parents[1]
+CASES      = Path(__file__).with_name("cases")
+KIT_MODELS = (Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+              / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v")
+TOP        = "icarus_bench"
+TIMEOUT    = 30
+
+VECTOR = re.compile(r"vector ([01]+) own ([01xz]) kit ([01xz])")
+COUNT  = re.compile(r"vectors (\d+)")
+
+
+class Pair(NamedTuple):
+    cell:   str
+    kit:    str
+    output: str
+    inputs: tuple[str, ...]
+
+
+PAIRS = [
+    Pair("zu_rmux_x1", "sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2")),
+]
+SWAPPED = Pair("icarus_aoi22_swapped", "sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2"))
+
+
+class CompareError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------------------------
+# Bench, simulation and printout
+# ----------------------------------------------------------------------------------------------
+
+def _bench(pair):
+    msb = len(pair.inputs) - 1
+    inputs = ", ".join(f".{port}(vector[{msb - bit}])" for bit, port in enumerate(pair.inputs))
+    return f"""`timescale 1ns/1ps
+module {TOP};
+  reg [{msb}:0] vector;
+  wire own_out, kit_out;
+  integer n;
+
+  {pair.cell} own (.{pair.output}(own_out), {inputs});
+  {pair.kit} kit (.{pair.output}(kit_out), {inputs});
+
+  initial begin
+    for (n = 0; n < {2 ** len(pair.inputs)}; n = n + 1) begin
+      vector = n;
+      #1 $display("vector %b own %b kit %b", vector, own_out, kit_out);
+    end
+    $display("vectors %0d", n);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def _run(command, step, pair):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CompareError(f"{pair.cell}: {step} timed out after {TIMEOUT} s") from None
+    if result.returncode:
+        # Drop the "sorry: ifnone" notices from the message. Icarus prints one for every edge path
+        # with ifnone in the kit's file, even without -gspecify.
+        lines = [line for line in (result.stdout + result.stderr).splitlines() if "sorry: ifnone" not in line]
+        raise CompareError(f"{pair.cell}: {step} failed with exit code {result.returncode}\n"
+                           + "\n".join(lines))
+    return result
+
+
+def _simulate(model, pair, work, kit_models=KIT_MODELS):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not (iverilog and vvp):
+        raise CompareError("iverilog or vvp not found on PATH")
+    if not kit_models.is_file():
+        raise CompareError(f"no kit models at {kit_models}")
+
+    bench = work / f"{TOP}.v"
+    image = work / f"{TOP}.vvp"
+    bench.write_text(_bench(pair))
+
+    # Read the kit's file as a library with -l. Only the cells of the bench are then elaborated,
+    # and its flip-flops and latches need no UDP file.
+    _run([iverilog, "-g2012", "-s", TOP, "-o", str(image), "-l", str(kit_models), str(model), str(bench)],
+         "compile", pair)
+    result = _run([vvp, "-n", str(image)], "run", pair)
+    return _parse(result.stdout, pair)
+
+
+def _parse(text, pair):
+    count = 2 ** len(pair.inputs)
+    rows, total = [], None
+    for line in text.splitlines():
+        if match := VECTOR.fullmatch(line):
+            rows.append(match.groups())
+        elif match := COUNT.fullmatch(line):
+            total = int(match[1])
+        else:
+            raise CompareError(f"{pair.cell}: unparsed line {line!r}")
+
+    # Completeness
+    if total is None:
+        raise CompareError(f"{pair.cell}: no count line")
+    if len(rows) != count:
+        raise CompareError(f"{pair.cell}: printed {len(rows)} of {count} vectors")
+    if total != count:
+        raise CompareError(f"{pair.cell}: count line gives {total} of {count} vectors")
+    if [vector for vector, _, _ in rows] != [f"{n:0{len(pair.inputs)}b}" for n in range(count)]:
+        raise CompareError(f"{pair.cell}: vectors out of order or repeated")
+
+    # Known levels
+    for vector, own, kit in rows:
+        if own not in "01" or kit not in "01":
+            raise CompareError(f"{pair.cell}: vector {vector} gives own {own} kit {kit}, not 0 or 1")
+    return rows
+
+
+def _differing(rows):
+    return [vector for vector, own, kit in rows if own != kit]
+
+
+def _own_model(pair):
+    return ROOT / "cells" / pair.cell / f"{pair.cell}.v"
+
+
+# ----------------------------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pair", PAIRS, ids=lambda pair: pair.cell)
+def test_own_model_matches_kit(pair, tmp_path):
+    rows = _simulate(_own_model(pair), pair, tmp_path)
+    assert _differing(rows) == [], f"{pair.cell} differs from {pair.kit} at {_differing(rows)}"
+
+
+def test_model_with_specify_block_matches_kit(tmp_path):
+    pair = PAIRS[0]
+    text = _own_model(pair).read_text()
+    assert text.count("endmodule") == 1
+    paths = "".join(f"    ({port} => {pair.output}) = (0.05, 0.04);\n" for port in pair.inputs)
+    model = tmp_path / "timed.v"
+    model.write_text(text.replace("endmodule", f"  specify\n{paths}  endspecify\nendmodule"))
+    assert _differing(_simulate(model, pair, tmp_path)) == []
+
+
+def test_swapped_model_differs_from_kit(tmp_path):
+    def aoi22(a1, a2, b1, b2):
+        return 1 - (a1 & a2 | b1 & b2)
+
+    bits = [tuple(n >> shift & 1 for shift in (3, 2, 1, 0)) for n in range(16)]
+    expected = [f"{n:04b}" for n, (a1, a2, b1, b2) in enumerate(bits)
+                if aoi22(a1, a2, b1, b2) != aoi22(a1, b1, a2, b2)]
+    assert expected
+    assert _differing(_simulate(CASES / "icarus_aoi22_swapped.v", SWAPPED, tmp_path)) == expected
+
+
+# ----------------------------------------------------------------------------------------------
+# Failures of the comparison
+# ----------------------------------------------------------------------------------------------
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CompareError, match="not found on PATH"):
+        _simulate(_own_model(PAIRS[0]), PAIRS[0], tmp_path)
+
+
+def test_missing_kit_models_fail(tmp_path):
+    with pytest.raises(CompareError, match="no kit models"):
+        _simulate(_own_model(PAIRS[0]), PAIRS[0], tmp_path, kit_models=tmp_path / "none.v")
+
+
+def test_garbled_model_fails_to_compile(tmp_path):
+    model = tmp_path / "garbled.v"
+    model.write_text("module zu_rmux_x1 (Y, A1;\nendmodule\n")
+    with pytest.raises(CompareError, match="compile failed"):
+        _simulate(model, PAIRS[0], tmp_path)
+
+
+def test_unknown_kit_cell_fails_to_compile(tmp_path):
+    pair = PAIRS[0]._replace(kit="sg13g2_a22oi_9")
+    with pytest.raises(CompareError, match="compile failed") as failure:
+        _simulate(_own_model(pair), pair, tmp_path)
+    assert "sg13g2_a22oi_9" in str(failure.value)
+
+
+def test_simulator_error_fails_run(tmp_path):
+    model = tmp_path / "fatal.v"
+    model.write_text("module zu_rmux_x1 (Y, A1, A2, B1, B2);\n"
+                     "  output Y;\n"
+                     "  input  A1, A2, B1, B2;\n"
+                     "  initial $fatal(1, \"planted run failure\");\n"
+                     "endmodule\n")
+    with pytest.raises(CompareError, match="run failed"):
+        _simulate(model, PAIRS[0], tmp_path)
+
+
+# ----------------------------------------------------------------------------------------------
+# Printout parser
+# ----------------------------------------------------------------------------------------------
+
+FULL = [f"vector {n:04b} own 1 kit 1" for n in range(16)] + ["vectors 16"]
+
+
+def _printout(lines):
+    return "".join(f"{line}\n" for line in lines)
+
+
+def test_full_printout_parses():
+    assert len(_parse(_printout(FULL), PAIRS[0])) == 16
+
+
+@pytest.mark.parametrize("lines, message", [
+    (FULL[:15] + ["vectors 15"],                            "printed 15 of 16"),
+    (FULL[:16] + [FULL[15], "vectors 17"],                  "printed 17 of 16"),
+    (FULL[:16] + ["vectors 17"],                            "count line gives 17"),
+    (FULL[:16],                                             "no count line"),
+    ([],                                                    "no count line"),
+    (FULL[1:2] + FULL[1:16] + ["vectors 16"],               "out of order or repeated"),
+    (["vector 0000 own x kit 1"] + FULL[1:],                "not 0 or 1"),
+    (FULL[:15] + ["vector 1111 own 0 kit z"] + FULL[16:],   "not 0 or 1"),
+    (FULL[:8] + ["vector 1000 own 1"] + FULL[9:],           "unparsed line"),
+    (FULL[:8] + [""] + FULL[8:],                            "unparsed line"),
+], ids=["fifteen", "seventeen", "count", "no_count", "empty", "repeated", "x", "z", "garbled", "blank"])
+def test_bad_printout_fails(lines, message):
+    with pytest.raises(CompareError, match=message):
+        _parse(_printout(lines), PAIRS[0])
+
+
+def test_differences_found_in_both_senses():
+    lines = FULL.copy()
+    lines[3]  = "vector 0011 own 0 kit 1"
+    lines[12] = "vector 1100 own 1 kit 0"
+    assert _differing(_parse(_printout(lines), PAIRS[0])) == ["0011", "1100"]

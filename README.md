@@ -29,7 +29,8 @@ The tools below must be on the machine. They are not installed by pip.
 |------|-----|
 | Python 3.11 with venv | the package, its tests and the console script `zupitch` |
 | KLayout 0.30 (`klayout`) | draws the slices with klayout/zu_slice.rb |
-| ngspice 45 | the calibration and worst-path benches |
+| ngspice 45 | the calibration, worst-path and characterisation benches |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the comparison of the Verilog models with the kit's |
 | Magic and Netgen | extraction and LVS inside the sign-off |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
@@ -51,6 +52,7 @@ this release are listed below.
 | `zupitch size EXPR --r R` | the same in ratio mode |
 | `zupitch calib --corner C [--out DIR]` | tech/calib/C.toml with Rn0, Rp0, r, R0(m) for m = 1 to 4 and the bench conditions |
 | `zupitch cell NAME [--rstar R] [--corner C] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
+| `zupitch char DIR [--corners tt,ss] [--cells A,B]` | DIR/lib/zupitch_C.lib for each corner, from DIR/extracted/NAME.spice, and the Verilog models with path delays |
 
 EXPR uses `!` for NOT, `*` for AND and `+` for OR. Values take SPICE suffixes (10k, 6k, 50f). C is tt or
 ss. NAME is a library cell with a recipe under cells/ or one of the gates inv, nand2, nor2, aoi21,
@@ -61,6 +63,12 @@ resistance of a stack of m equal devices divided by m. `zupitch cell` sizes each
 depth of its worst path, always from the checkout's tech/calib. `zupitch size` with explicit `--rn0` and
 `--rp0` uses those values at every depth, and with `--corner` it also prints the worst path that R0(m)
 of that corner predicts.
+
+`zupitch char` simulates the netlists that `signoff extract` writes, never the schematics, with one
+single-threaded ngspice run per table point on a pool of as many workers as the machine has cores. It
+prints one line per cell and corner with its time. The tables are 7 input slews by 7 loads on the kit's
+axes, with delays from 50% to 50% and slews from 20% to 80% of VDD. `make lib` runs the extraction and
+`zupitch char build`.
 
 The worked example below sizes an AOI21 in resistance mode.
 
@@ -86,8 +94,8 @@ datasheet and the comparison with the kit's cells are in doc/.
 ## 5. Sign-off
 
 The configuration is signoff/zupitch.toml. It includes signoff/zupitch.limits.toml, a copy of the locked
-limits. `make test` runs the unit tests, builds the cells and runs `signoff run signoff/zupitch.toml`
-whole, then prints the open rows of signoff/pending and the verdict line. Faults planted by
+limits. `make test` runs the unit tests, builds the cells, extracts and characterises them (`make
+lib`) and runs `signoff run signoff/zupitch.toml` whole, then prints the open rows of signoff/pending and the verdict line. Faults planted by
 tests/faults/*.patch are listed in the configuration and must each turn a passing item into a failing
 one. The spec rows run the project's worst-path bench (`python -m zupitch.worstpath`) on every library
 gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up path within 0.90 to 1.10
@@ -96,7 +104,8 @@ of the path that R0(m) predicts for the drawn widths.
 Two targets are not part of CI. `make sweep` draws every gate of the generator at several R* and runs
 the drawn checks of signoff/sweep.toml on them. `make compare` runs the worst-path bench on zu_rmux_x1
 and on the kit's sg13g2_a22oi_1, both extracted by `signoff extract`, at tt and ss, and writes the
-figures to build/compare.
+figures to build/compare. It then prints zu_rmux_x1 beside sg13g2_a22oi_1 from the committed Liberty
+files and the kit's of the same conditions.
 
 ## 6. Repository layout
 
@@ -104,11 +113,13 @@ The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, views, cells, calib, worstpath, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, views, cells, calib, spice, worstpath, char, liberty, compare, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
-| benches/ | SPICE benches of the calibration and the worst-path bench |
-| cells/ | recipes of the library cells |
+| benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser and zu_end's supply bench |
+| cells/ | recipes of the library cells, with their schematics and Verilog models |
 | lef/ | committed LEF abstracts, each naming its generator |
+| lib/ | committed Liberty files at tt and ss, each naming its generator |
+| templates/ | jinja2 template of the Liberty file |
 | tech/calib/ | committed calibration per corner |
 | signoff/ | configuration, locked limits copy and the pending list |
 | tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ the fault patches |
