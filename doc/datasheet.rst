@@ -144,6 +144,25 @@ The slowest input of both networks is B2, whose device lies next to the rail, so
 stack is charged as well. The schematic of the cell pulls up through 1.102 of its prediction at tt,
 which is just outside the band. This is a listed miss of the unit tests and a row of signoff/pending.
 
+3.5 Timing and power
+--------------------
+
+The timing and power views are lib/zupitch_tt.lib and lib/zupitch_ss.lib, written by ``zupitch char``
+from the netlist that ``signoff extract`` writes. Every input is switched under every state of the other
+inputs that lets it move the output. Each table point is one ngspice run with a straight input ramp, and
+each arc takes the slowest input state at every point, because the arcs carry no ``when`` condition. The
+tables hold 7 input slews from 0.0186 to 2.5074 ns by 7 loads from 0.001 to 0.3 pF, which are the kit's
+axes and hold the array's read-tree loads of a few fF. Delays run from 50% to 50% and slews from 20% to
+80% of VDD, as the kit's Liberty header states.
+
+The other figures are defined as follows. The pin capacitance is the charge drawn from the input source
+over the swing, at an input slew of 0.174 ns and the least load, averaged over the input states, rise
+and fall apart. The leakage is the static power from the supply and every input held high, in three
+states (all inputs low, all high, and A1 and B1 high alone), and the cell's figure is their mean. The
+energy of a transition is the charge from the supply times VDD, less the leakage over the same window
+and, for a rising output, less the load's C·VDD². The Verilog model carries path delays read from the tt
+Liberty at an input slew of 0.0966 ns and a load of 0.0234 pF.
+
 4. zu_end
 =========
 
@@ -154,24 +173,19 @@ sign-off configuration names it as the tap of every tapless cell.
 5. Comparison with the kit
 ==========================
 
-The comparison below sets zu_rmux_x1 beside the kit's cell of the same function. The area of
-zu_rmux_x1 is the figure zu_rmux_x1.area_um2 of the sign-off run of ``bash .ci/run`` on a clean clone of
-commit fa57ddf (report.json). The kit's area is the one of its typical Liberty,
-sg13g2_stdcell_typ_1p20V_25C. The kit's widths are read from its extracted netlist.
+The comparison below sets the device widths of zu_rmux_x1 beside those of the kit's cell of the same
+function. The kit's widths are read from its extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Area
      - nMOS W
      - pMOS W
    * - zu_rmux_x1
-     - 12.701 um2
      - 0.46 um
      - 0.91 um
    * - sg13g2_a22oi_1
-     - 10.8486 um2
      - 0.74 um
      - 1.12 um
 
@@ -211,7 +225,56 @@ compare`` on commit fa57ddf, and the ratio of zu_rmux_x1 to the kit cell.
      - 14.24 kOhm
      - 1.20
 
-Delay, capacitance, leakage and energy follow with the Liberty of the characterisation release.
+The table below compares the timing and power views of both cells at the point of the Verilog path
+delays, an input slew of 0.0966 ns and a load of 0.0234 pF. Our figures are read from lib/zupitch_tt.lib
+and lib/zupitch_ss.lib of commit f355569, and the kit's from sg13g2_stdcell_typ_1p20V_25C and
+sg13g2_stdcell_slow_1p08V_125C, by ``make compare`` on that commit. The delay and slew are the worst over
+every arc and both edges. The energy is the mean of the rise and fall tables over the inputs. The kit's
+leakage is the mean of its 16 input states and ours the mean of three. The area of zu_rmux_x1 is the
+figure zu_rmux_x1.area_um2 of the sign-off run of ``bash .ci/run`` on a clean clone of commit fa57ddf
+(report.json), and the kit's is the one of its Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - zu_rmux_x1 tt
+     - sg13g2_a22oi_1 tt
+     - zu_rmux_x1 ss
+     - sg13g2_a22oi_1 ss
+   * - Area
+     - 12.701 um2
+     - 10.8486 um2
+     - 12.701 um2
+     - 10.8486 um2
+   * - Capacitance of A1, A2, B1, B2
+     - 2.43, 2.29, 2.30, 2.18 fF
+     - 3.10, 3.10, 3.04, 3.02 fF
+     - 2.34, 2.21, 2.22, 2.09 fF
+     - 2.92, 2.88, 2.85, 2.86 fF
+   * - Worst delay
+     - 243.0 ps
+     - 226.0 ps
+     - 386.1 ps
+     - 334.4 ps
+   * - Worst slew
+     - 262.1 ps
+     - 232.9 ps
+     - 425.8 ps
+     - 357.2 ps
+   * - Leakage
+     - 61.8 pW
+     - 138.9 pW
+     - 193.1 pW
+     - 562.9 pW
+   * - Energy per transition
+     - 2.96 fJ
+     - 4.59 fJ
+     - 2.44 fJ
+     - 3.75 fJ
+
+At this light load zu_rmux_x1 is 8% slower than the kit cell at tt and 15% at ss. Its inputs load the
+driving gate with 20 to 28% less capacitance, and each transition draws 35% less energy.
 
 6. Calibration
 ==============

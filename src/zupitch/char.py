@@ -398,7 +398,6 @@ def run(folder, corners, names=None, workers=None):
     if not names:
         raise InputError(f"{cell_dir}: no cells to characterise")
     for name in names:
-        cells.recipe(name)
         if not cells.recipe(name).get("tap"):
             _netlist(folder, name)
 

@@ -125,6 +125,9 @@ class Table:
             raise InputError(f"Liberty table {group.kind}: {exc}") from None
         if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
             raise InputError(f"Liberty table {group.kind}: {len(rows)} rows for {len(index_1)} x {len(index_2)}")
+        for name, axis in (("index_1", index_1), ("index_2", index_2)):
+            if any(b <= a for a, b in zip(axis, axis[1:])):
+                raise InputError(f"Liberty table {group.kind}: {name} does not rise strictly")
         return cls(index_1, index_2, tuple(rows))
 
     def lookup(self, slew, load):
