@@ -38,6 +38,12 @@ The limits of the template are given below for the kit's rule values.
    * - Activ to a cell side
      - 0.30 um or more
 
+A device takes at most 8 fingers, so the nMOS strip holds at most 5.28 um and the pMOS strip 9.92 um
+of one device. That is twice the fold of 4 that the strongest drive of the sweep below needs, and it
+keeps the folded gate order and the drawing bounded. ``zupitch cell`` refuses a wider device with exit 2
+before any drawing, and ``zupitch size`` refuses a device above 10 um, which 8 fingers of the pull-up
+strip hold.
+
 The generator's gates inv, nand2, nor2, aoi21, aoi22, oai21 and oai22 were drawn at R* of 2, 3, 4, 10,
 20 and 40 kOhm, which folds them into one to four fingers. They passed the sign-off items drc, lvs, lef,
 pex and abutment at every R* in the run of ``make sweep`` on commit fa57ddf. Only zu_rmux_x1 and

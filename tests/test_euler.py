@@ -2,6 +2,7 @@
 # test_euler.py: gate order search, search limit and strip orientation
 # ----------------------------------------------------------------------------------------------
 
+import itertools
 import math
 
 import pytest
@@ -32,20 +33,20 @@ def test_order_count(text, orders):
 def test_limit_equal_to_order_count_is_exhaustive():
     pdn, pun = _networks("!(A*B+C*D)")
     orders = euler.order_count(pdn.tree)
-    placement = euler.place(pdn, pun, limit=orders)
+    placement = euler.place(pdn, pun, limit=orders, evaluation_limit=0)
     assert (placement.exhaustive, placement.tried, placement.orders) == (True, orders, orders)
 
 
 def test_limit_one_below_order_count_is_sampled():
     pdn, pun = _networks("!(A*B+C*D)")
     orders = euler.order_count(pdn.tree)
-    placement = euler.place(pdn, pun, limit=orders - 1)
+    placement = euler.place(pdn, pun, limit=orders - 1, evaluation_limit=0)
     assert (placement.exhaustive, placement.tried, placement.orders) == (False, orders - 1, orders)
 
 
 def test_sample_repeats_with_the_same_seed():
-    first = euler.place(*_networks("!(A*B*C+D*(E+F))"), limit=5, seed=7)
-    second = euler.place(*_networks("!(A*B*C+D*(E+F))"), limit=5, seed=7)
+    first = euler.place(*_networks("!(A*B*C+D*(E+F))"), limit=5, seed=7, evaluation_limit=0)
+    second = euler.place(*_networks("!(A*B*C+D*(E+F))"), limit=5, seed=7, evaluation_limit=0)
     assert first.leaves == second.leaves
 
 
@@ -103,3 +104,52 @@ def test_pull_up_follows_the_pull_down_order():
     pmos_gates = [pun.gates[name] for name in placement.pmos.devices]
     assert nmos_gates == pmos_gates
     assert sorted(nmos_gates) == ["A", "B", "C", "D", "E", "F"]
+
+
+# ----------------------------------------------------------------------------------------------
+# Fewest breaks against a brute-force count
+# ----------------------------------------------------------------------------------------------
+
+def _brute_force_breaks(text):
+    """Least breaks over every device order and every series order of both networks."""
+    pdn, pun = _networks(text)
+    variants = []
+    for net in (pdn, pun):
+        variants.append([network.build_network(net.kind, tree, net.output, net.rail)
+                         for tree in euler.series_orders(net.tree)])
+    leaves = sorted(device.leaf for device in network.devices(pdn.tree))
+    names_n = {device.leaf: device.name for device in network.devices(pdn.tree)}
+    names_p = {device.leaf: device.name for device in network.devices(pun.tree)}
+    best = None
+    for order in itertools.permutations(leaves):
+        breaks = (min(euler.strip(net, [names_n[leaf] for leaf in order], "Y").breaks for net in variants[0])
+                  + min(euler.strip(net, [names_p[leaf] for leaf in order], "Y").breaks for net in variants[1]))
+        best = breaks if best is None else min(best, breaks)
+    return best
+
+
+@pytest.mark.parametrize("text", [
+    "!((A+B)*(C+D)+E*F)",
+    "!((A*B+C*D)*(E+F))",
+    "!(A*(B+C*(D+E)))",
+    "!(A*(B+(C*(D+(E*F)))))",
+    "!(A*B+C*D)",
+    "!((A+B)*C+D)",
+])
+def test_fewest_breaks_of_every_order(text):
+    placement = euler.place(*_networks(text))
+    assert placement.breaks == _brute_force_breaks(text)
+
+
+def test_series_orders_counted():
+    pdn, pun = _networks("!(A*(B+C*(D+E)))")
+    assert euler.series_order_count(pdn.tree) == len(list(euler.series_orders(pdn.tree))) == 4
+
+
+@pytest.mark.parametrize("text", [
+    "!(" + "*".join(f"A{index}" for index in range(count)) + ")" for count in (9, 10, 11, 12)
+] + ["!(" + "+".join(f"A{index}" for index in range(12)) + ")"])
+def test_sampled_search_tries_the_order_as_written(text):
+    placement = euler.place(*_networks(text))
+    assert not placement.exhaustive
+    assert placement.breaks == 0

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import jinja2
 
-from zupitch import spice
+from zupitch import files, spice
 from zupitch.errors import InputError, ToolError
 from zupitch.spice import read_measures
 
@@ -218,7 +218,7 @@ def measure(corner_name, workers=None):
             for k in range(1, m + 1):
                 jobs[network, m, k] = (_run_stack, setup, network, m, k)
 
-    results = _run_all(jobs, workers or os.cpu_count() or 1)
+    results = _run_all(jobs, workers or len(os.sched_getaffinity(0)))
 
     tphl = {z: results["tran", z]["tphl"] for z in Z_VALUES}
     tplh = {z: results["tran", z]["tplh"] for z in Z_VALUES}
@@ -312,15 +312,11 @@ def format_toml(cal):
 
 def calibrate(corner, out_dir, workers=None):
     """Measure one corner, print its table and write out_dir/CORNER.toml. Returns the path."""
-    out_dir = Path(out_dir)
-    if out_dir.exists() and not out_dir.is_dir():
-        raise InputError(f"output folder {out_dir}: not a folder")
-
+    out_dir = files.output_folder(out_dir)
     cal = measure(corner, workers)
     print(format_table(cal))
 
     # Write and rename
-    out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{corner}.toml"
     handle, temporary = tempfile.mkstemp(dir=out_dir, prefix=f".{corner}.toml.", suffix=".tmp")
     try:

@@ -2,13 +2,14 @@
 # cells.py: build a slice and its views
 # ----------------------------------------------------------------------------------------------
 
+import os
 import shutil
 import subprocess
 import tempfile
 import tomllib
 from pathlib import Path
 
-from zupitch import calib, logic, sizing, stick, views
+from zupitch import calib, files, logic, sizing, stick, views
 from zupitch.errors import InputError, ToolError
 from zupitch.units import parse_value
 
@@ -81,19 +82,32 @@ def _replace(folder, target):
 
 def build_cell(name, rstar=None, out_dir=Path("build/cells"), corner=None):
     spec = recipe(name)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    out_dir = files.output_folder(out_dir)
     work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=out_dir))
+    target = out_dir / name
     try:
         if spec.get("tap"):
             _build_tap(name, spec, work)
         else:
             _build_gate(name, spec, rstar, corner, work)
-        target = out_dir / name
+
+        # The drawing log stays only when the drawing fails
+        (work / f"{name}.klayout.log").unlink(missing_ok=True)
+        mask = os.umask(0)
+        os.umask(mask)
+        work.chmod(0o777 & ~mask)
         _replace(work, target)
+    except ToolError as exc:
+        if exc.log is not None and Path(exc.log).is_file() and Path(exc.log).parent == work:
+            kept = out_dir / Path(exc.log).name
+            shutil.move(exc.log, kept)
+            exc.log = kept
+        shutil.rmtree(work, ignore_errors=True)
+        raise
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)
         raise
-    return sorted(path for path in target.iterdir() if path.suffix != ".log")
+    return sorted(target.iterdir())
 
 
 def _build_gate(name, spec, rstar, corner, work):
@@ -129,7 +143,15 @@ def _build_gate(name, spec, rstar, corner, work):
     (work / f"{name}.v").write_text(views.verilog(name, expression))
     directions = {pin: ("INPUT", "SIGNAL") for pin in pins}
     directions.update({"Y": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")})
-    (work / f"{name}.lef").write_text(views.lef(gds, name, pins, directions))
+    (work / f"{name}.lef").write_text(_lef(gds, name, pins, directions, work))
+
+
+def _lef(gds, name, pins, directions, work, cell_class="CORE"):
+    try:
+        return views.lef(gds, name, pins, directions, cell_class=cell_class)
+    except ToolError as exc:
+        exc.log = work / f"{name}.klayout.log"
+        raise
 
 
 def _build_tap(name, spec, work):
@@ -139,5 +161,5 @@ def _build_tap(name, spec, work):
     draw(stick_path, gds, work / f"{name}.klayout.log")
     (work / f"{name}.spice").write_text(views.tap_schematic(name))
     directions = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
-    (work / f"{name}.lef").write_text(views.lef(gds, name, ["VDD", "VSS"], directions,
-                                                cell_class="CORE WELLTAP"))
+    (work / f"{name}.lef").write_text(_lef(gds, name, ["VDD", "VSS"], directions, work,
+                                           cell_class="CORE WELLTAP"))

@@ -404,7 +404,7 @@ def run(folder, corners, names=None, workers=None):
     sim = spice.simulator()
     work = folder / "char"
     written = []
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         try:
             for corner in corners:
                 characterised = []

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------------------------
 
 import argparse
+import re
+import signal
 import sys
 from pathlib import Path
 
@@ -10,18 +12,40 @@ from zupitch.errors import InputError, ToolError
 from zupitch.units import parse_value
 
 
+SUFFIXES = "Values take SPICE suffixes: f p n u m k meg g t, where m and M are milli and meg is mega."
+VALUE_OPTIONS = ("--rn0", "--rp0", "--rstar", "--r")
+_NEGATIVE = re.compile(r"^-[0-9.]")
+
+
 class _Parser(argparse.ArgumentParser):
     """Argument errors leave as one line with exit 2."""
 
     def error(self, message):
-        raise InputError(f"{self.prog.removeprefix('zupitch ')}: {message}")
+        command = self.prog.removeprefix("zupitch").strip()
+        raise InputError(f"{command}: {message}" if command else message)
+
+
+def _join_negative(argv):
+    """Keep '--rstar -5k' as one option with its value, which argparse takes for two options."""
+    joined = []
+    for token in argv:
+        if joined and joined[-1] in VALUE_OPTIONS and _NEGATIVE.match(token):
+            joined[-1] = f"{joined[-1]}={token}"
+        else:
+            joined.append(token)
+    return joined
 
 
 def _resistance(text):
-    value = parse_value(text)
+    value = parse_value(text, units=("ohm",))
     if value <= 0:
         raise InputError(f"resistance {text}: must be above zero")
     return value
+
+
+def _terminate(signum, frame):
+    # Leave through the normal clean-up, which removes a half-built temporary folder
+    raise SystemExit(128 + signum)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -37,7 +61,7 @@ def _cmd_size(args):
     if args.r is not None and args.each:
         raise InputError("size: --each belongs to resistance mode")
     if args.r is not None:
-        ratio = parse_value(args.r)
+        ratio = parse_value(args.r, units=())
         if ratio <= 0:
             raise InputError(f"--r {args.r}: must be above zero")
         print(sizing.format_report(sizing.size_expression(args.expr, ratio=ratio)))
@@ -61,7 +85,9 @@ def _cmd_size(args):
 def _cmd_calib(args):
     from zupitch import calib
 
-    path = calib.calibrate(args.corner, Path(args.out))
+    if args.out is not None and not args.out.strip():
+        raise InputError("calib: --out names no folder")
+    path = calib.calibrate(args.corner, Path(args.out) if args.out else calib.CALIB_DIR)
     print(f"wrote {path}")
     return 0
 
@@ -69,10 +95,14 @@ def _cmd_calib(args):
 def _cmd_cell(args):
     from zupitch import cells
 
+    if not args.o.strip():
+        raise InputError("cell: -o names no folder")
     written = cells.build_cell(args.name, rstar=_resistance(args.rstar) if args.rstar else None,
                                out_dir=Path(args.o), corner=args.corner)
     for path in written:
         print(f"wrote {path}")
+    if cells.recipe(args.name).get("tap"):
+        print(f"{args.name}: no Verilog model, a tap slice has no logic")
     return 0
 
 
@@ -93,10 +123,10 @@ def _cmd_char(args):
 # ----------------------------------------------------------------------------------------------
 
 def build_parser():
-    parser = _Parser(prog="zupitch")
+    parser = _Parser(prog="zupitch", epilog=SUFFIXES)
     sub = parser.add_subparsers(dest="command", parser_class=_Parser, required=True)
 
-    size = sub.add_parser("size", help="size the devices of a gate for R*")
+    size = sub.add_parser("size", help="size the devices of a gate for R*", epilog=SUFFIXES)
     size.add_argument("expr")
     size.add_argument("--rn0")
     size.add_argument("--rp0")
@@ -108,10 +138,10 @@ def build_parser():
 
     calib = sub.add_parser("calib", help="measure Rn0 and Rp0 at one corner")
     calib.add_argument("--corner", required=True, choices=["tt", "ss"])
-    calib.add_argument("--out", default="tech/calib")
+    calib.add_argument("--out", help="default: the checkout's tech/calib, which zupitch cell reads")
     calib.set_defaults(func=_cmd_calib)
 
-    cell = sub.add_parser("cell", help="build one cell's views")
+    cell = sub.add_parser("cell", help="build one cell's views", epilog=SUFFIXES)
     cell.add_argument("name")
     cell.add_argument("--rstar")
     cell.add_argument("--corner", choices=["tt", "ss"])
@@ -128,8 +158,9 @@ def build_parser():
 
 
 def main(argv=None):
+    signal.signal(signal.SIGTERM, _terminate)
     try:
-        args = build_parser().parse_args(argv)
+        args = build_parser().parse_args(_join_negative(sys.argv[1:] if argv is None else argv))
         return args.func(args)
     except InputError as exc:
         print(f"zupitch: {exc}", file=sys.stderr)

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from zupitch import char, liberty
+from zupitch import char, liberty, template
 from zupitch.errors import InputError
 
 KIT_LIB_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -15,7 +15,7 @@ OUTPUT      = "Y"
 
 
 def kit_liberty(corner):
-    pdk_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    pdk_root = template.pdk_root()
     if corner not in char.KIT_LIBERTY:
         raise InputError(f"corner {corner!r}: no kit Liberty of the same conditions")
     return pdk_root / KIT_LIB_DIR / f"{char.KIT_LIBERTY[corner]}.lib"

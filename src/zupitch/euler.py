@@ -8,10 +8,11 @@ from dataclasses import dataclass
 
 import numpy
 
-from zupitch.network import Device, devices
+from zupitch.network import Device, Parallel, Series, build_network, devices
 
-ORDER_LIMIT = 100_000
-SEED        = 1
+ORDER_LIMIT      = 100_000
+SEED             = 1
+EVALUATION_LIMIT = 1_000_000     # strip costs for the search over every device and series order
 
 
 @dataclass
@@ -40,6 +41,8 @@ class Placement:
     exhaustive: bool
     fold: int = 1
     seed: int = SEED
+    pdn: object = None
+    pun: object = None
 
     @property
     def breaks(self):
@@ -70,6 +73,12 @@ def _leaf_order(tree, choice):
     return [leaf for index in permutation for leaf in _leaf_order(tree.children[index], choice)]
 
 
+def _written(node):
+    """Children in the order of the expression, by their first leaf."""
+    first = [min(device.leaf for device in devices(child)) for child in node.children]
+    return sorted(range(len(node.children)), key=first.__getitem__)
+
+
 def _choices(tree, exhaustive, seed, limit):
     nodes = compositions(tree)
     if exhaustive:
@@ -77,10 +86,34 @@ def _choices(tree, exhaustive, seed, limit):
         for combination in itertools.product(*spaces):
             yield {id(node): perm for node, perm in zip(nodes, combination)}
         return
+
+    # The order as written comes first, then the seeded sample
+    yield {id(node): _written(node) for node in nodes}
     rng = numpy.random.default_rng(seed)
-    draws = [numpy.argsort(rng.random((limit, len(node.children))), axis=1).tolist() for node in nodes]
-    for index in range(limit):
+    draws = [numpy.argsort(rng.random((limit - 1, len(node.children))), axis=1).tolist() for node in nodes]
+    for index in range(limit - 1):
         yield {id(node): draw[index] for node, draw in zip(nodes, draws)}
+
+
+def series_orders(tree):
+    """Copies of the tree with every order of the children of each series node."""
+    if isinstance(tree, Device):
+        yield tree
+        return
+    children = [list(series_orders(child)) for child in tree.children]
+    for variant in itertools.product(*children):
+        if isinstance(tree, Series):
+            for order in itertools.permutations(variant):
+                yield Series(list(order))
+        else:
+            yield Parallel(list(variant))
+
+
+def series_order_count(tree):
+    if isinstance(tree, Device):
+        return 1
+    count = math.prod(series_order_count(child) for child in tree.children)
+    return count * (math.factorial(len(tree.children)) if isinstance(tree, Series) else 1)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -181,24 +214,78 @@ def _cost(options, names):
     return total // _BREAK, total % _BREAK
 
 
-def place(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED):
-    """Search gate orders of the PDN tree; the PUN is its dual, so its leaves follow."""
-    total = order_count(pdn.tree)
-    exhaustive = total <= limit
-    by_leaf_n = {device.leaf: device.name for device in devices(pdn.tree)}
-    by_leaf_p = {device.leaf: device.name for device in devices(pun.tree)}
-    options_n, options_p = _options(pdn, fold), _options(pun, fold)
+def _best_variant(variants, names, fold):
+    """The series order with the fewest breaks, then output drains, then output regions.
+
+    Ties keep the earliest variant, and the first is the order that ranks by output drains.
+    """
+    best = None
+    for index, (network, options, drains) in enumerate(variants):
+        breaks, regions = _cost(options, names)
+        key = (breaks, drains, regions, index, network)
+        if best is None or key[:4] < best[:4]:
+            best = key
+    return best
+
+
+def _every_order(pdn, pun, fold):
+    """Every device order against every series order of both networks."""
+    variants = []
+    for network in (pdn, pun):
+        found = []
+        for tree in series_orders(network.tree):
+            built = build_network(network.kind, tree, network.output, network.rail)
+            found.append((built, _options(built, fold), len(built.output_devices())))
+        variants.append(found)
+    leaves = sorted(device.leaf for device in devices(pdn.tree))
+    name_n = {device.leaf: device.name for device in devices(pdn.tree)}
+    name_p = {device.leaf: device.name for device in devices(pun.tree)}
     best, best_key, tried = None, None, 0
-    for choice in _choices(pdn.tree, exhaustive, seed, limit):
+    for order in itertools.permutations(leaves):
         tried += 1
-        leaves = _leaf_order(pdn.tree, choice)
-        cost_n = _cost(options_n, [by_leaf_n[leaf] for leaf in leaves])
+        cost_n = _best_variant(variants[0], [name_n[leaf] for leaf in order], fold)
         if best_key is not None and cost_n[0] > best_key[0]:
             continue
-        cost_p = _cost(options_p, [by_leaf_p[leaf] for leaf in leaves])
-        key = (cost_n[0] + cost_p[0], cost_n[1] + cost_p[1])
+        cost_p = _best_variant(variants[1], [name_p[leaf] for leaf in order], fold)
+        key = tuple(a + b for a, b in zip(cost_n[:4], cost_p[:4]))
         if best_key is None or key < best_key:
-            best, best_key = leaves, key
+            best, best_key = (list(order), cost_n[4], cost_p[4]), key
+    return best, tried
+
+
+def place(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED, evaluation_limit=EVALUATION_LIMIT):
+    """Search gate orders for both strips; the PUN is the PDN's dual, so its leaves follow.
+
+    Small gates try every device order with every series order of both networks. Larger ones try
+    the orders of children inside each composition of the PDN tree as given, exhaustively up to
+    `limit` orders and as a seeded sample beyond.
+    """
+    count = len(devices(pdn.tree))
+    every = math.factorial(count) * series_order_count(pdn.tree) * series_order_count(pun.tree)
+    evaluations = math.factorial(count) * (series_order_count(pdn.tree) + series_order_count(pun.tree))
+    if evaluations <= evaluation_limit:
+        (best, pdn, pun), _ = _every_order(pdn, pun, fold)
+        total, tried, exhaustive = every, every, True
+    else:
+        total = order_count(pdn.tree)
+        exhaustive = total <= limit
+        by_leaf_n = {device.leaf: device.name for device in devices(pdn.tree)}
+        by_leaf_p = {device.leaf: device.name for device in devices(pun.tree)}
+        options_n, options_p = _options(pdn, fold), _options(pun, fold)
+        best, best_key, tried = None, None, 0
+        for choice in _choices(pdn.tree, exhaustive, seed, limit):
+            tried += 1
+            leaves = _leaf_order(pdn.tree, choice)
+            cost_n = _cost(options_n, [by_leaf_n[leaf] for leaf in leaves])
+            if best_key is not None and cost_n[0] > best_key[0]:
+                continue
+            cost_p = _cost(options_p, [by_leaf_p[leaf] for leaf in leaves])
+            key = (cost_n[0] + cost_p[0], cost_n[1] + cost_p[1])
+            if best_key is None or key < best_key:
+                best, best_key = leaves, key
+
+    by_leaf_n = {device.leaf: device.name for device in devices(pdn.tree)}
+    by_leaf_p = {device.leaf: device.name for device in devices(pun.tree)}
     nmos = strip(pdn, [by_leaf_n[leaf] for leaf in best], pdn.output, fold)
     pmos = strip(pun, [by_leaf_p[leaf] for leaf in best], pun.output, fold)
-    return Placement(best, nmos, pmos, total, tried, exhaustive, fold, seed)
+    return Placement(best, nmos, pmos, total, tried, exhaustive, fold, seed, pdn, pun)

@@ -41,6 +41,12 @@ class Or:
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 _OPERATORS = "!*+()"
 
+# The parser and the tree walks recurse once per level, so the nesting is bounded well inside
+# Python's recursion limit. The unateness check reads all 2^n rows of the truth table, which takes
+# about 10 s at 16 inputs.
+MAX_NESTING = 64
+MAX_INPUTS  = 16
+
 
 def _tokens(text):
     position = 0
@@ -88,12 +94,23 @@ def parse(text):
             factors.append(factor())
         return factors[0] if len(factors) == 1 else And(tuple(factors))
 
+    depth = 0
+
+    def nested(parse_inner):
+        nonlocal depth
+        depth += 1
+        if depth > MAX_NESTING:
+            raise InputError(f"expression: nests deeper than {MAX_NESTING} levels of ! and ()")
+        inner = parse_inner()
+        depth -= 1
+        return inner
+
     def factor():
         token, is_const = take()
         if token == "!":
-            return Not(factor())
+            return Not(nested(factor))
         if token == "(":
-            inner = expression()
+            inner = nested(expression)
             take(")")
             return inner
         if is_const:
@@ -203,6 +220,8 @@ def core(text):
     """
     tree = parse(text)
     names = inputs(tree)
+    if len(names) > MAX_INPUTS:
+        raise InputError(f"expression: {len(names)} inputs, the unateness check takes at most {MAX_INPUTS}")
     table = truth_table(tree, names)
     if not names or len(set(table)) == 1:
         raise InputError(f"expression {text!r}: constant function")

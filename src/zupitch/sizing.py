@@ -6,10 +6,13 @@ import math
 from dataclasses import dataclass, field
 
 from zupitch import euler, logic, network
+from zupitch.errors import InputError
 
-W0_UM   = 0.30
-L_UM    = 0.13
-GRID_UM = 0.01
+W0_UM        = 0.30
+L_UM         = 0.13
+GRID_UM      = 0.01
+MAX_FINGERS  = 8                 # fingers of one device that a slice may hold
+MAX_WIDTH_UM = 10.0              # 8 fingers of the 1.24 um pull-up strip, rounded up
 
 
 @dataclass
@@ -69,6 +72,7 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
                predict=None):
     pdn, pun = network.networks(function, output)
     placement = euler.place(pdn, pun)
+    pdn, pun = placement.pdn, placement.pun
     stage = Stage(output, logic.inputs(function), pdn, pun, placement)
     for net, fixed, factor in ((pdn, rn0, 1.0), (pun, rp0, ratio)):
         unit = _unit(net.kind, fixed, table)
@@ -85,6 +89,9 @@ def size_stage(function, output, rn0=None, rp0=None, rstar=None, ratio=None, eac
             z = round(z, 9)
             clamped = z < 1.0
             z = max(z, 1.0)
+            if z * W0_UM > MAX_WIDTH_UM:
+                raise InputError(f"device {device.name}: {z * W0_UM:.4g} um wide, above the {MAX_WIDTH_UM:g} um "
+                                 f"that {MAX_FINGERS} fingers of a slice hold")
             width_of[device.name] = width_um(z)
             stage.devices.append(Sized(device.name, net.kind, device.gate, m, z, width_of[device.name],
                                        clamped))

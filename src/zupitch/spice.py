@@ -12,10 +12,10 @@ from pathlib import Path
 
 import jinja2
 
+from zupitch.template import pdk_root
 from zupitch.errors import InputError, ToolError
 
 PDK              = "ihp-sg13g2"
-DEFAULT_PDK_ROOT = "/opt/pdk"
 TIMEOUT          = 600
 
 
@@ -28,16 +28,16 @@ class Simulator:
 
 def simulator():
     """ngspice and the kit's start-up file, or a clear failure."""
-    pdk_root = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
-    init = pdk_root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    root = pdk_root()
+    init = root / PDK / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
-        raise InputError(f"PDK_ROOT {pdk_root}: no {PDK} ngspice setup at {init}")
+        raise InputError(f"PDK_ROOT {root}: no {PDK} ngspice setup at {init}")
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise ToolError("ngspice not found on PATH")
 
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=PDK, PDK_ROOT=str(pdk_root))
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=PDK, PDK_ROOT=str(root))
     return Simulator(ngspice, init, env)
 
 

@@ -10,8 +10,14 @@ from zupitch import euler, sizing, template
 from zupitch.errors import InputError
 
 def fold_count(stage, rows):
+    """Fingers that every device takes, at most sizing.MAX_FINGERS."""
     limit = {"nmos": rows.nmos_finger_max, "pmos": rows.pmos_finger_max}
-    return max(math.ceil(round(device.w_um / limit[device.kind], 6)) for device in stage.devices)
+    fold = max(math.ceil(round(device.w_um / limit[device.kind], 6)) for device in stage.devices)
+    if fold > sizing.MAX_FINGERS:
+        widest = max(stage.devices, key=lambda device: device.w_um / limit[device.kind])
+        raise InputError(f"device {widest.name}: {widest.w_um:g} um needs {fold} fingers of "
+                         f"{limit[widest.kind]:g} um, a slice holds at most {sizing.MAX_FINGERS}")
+    return fold
 
 
 def finger_widths(stage, fold):
@@ -101,7 +107,11 @@ def build(name, stage, rules=None, rules_path=None):
     rules = rules or template.load_rules(rules_path)
     rows = template.rows(rules)
     fold = fold_count(stage, rows)
-    placement = stage.placement if fold == 1 else euler.place(stage.pdn, stage.pun, fold=fold)
+    # A folded gate is placed again and may take other series orders, which the schematic follows
+    if fold > 1:
+        stage.placement = euler.place(stage.pdn, stage.pun, fold=fold)
+        stage.pdn, stage.pun = stage.placement.pdn, stage.placement.pun
+    placement = stage.placement
     fingers = finger_widths(stage, fold)
 
     gates, groups = [], []

@@ -27,8 +27,17 @@ ROW = {
 }
 
 
+DEFAULT_PDK_ROOT = "/opt/pdk"
+
+
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    """The kit's root, /opt/pdk when PDK_ROOT is not set. An empty PDK_ROOT is refused."""
+    value = os.environ.get("PDK_ROOT")
+    if value is None:
+        return Path(DEFAULT_PDK_ROOT)
+    if not value.strip():
+        raise InputError("PDK_ROOT: set but empty; unset it or name the folder that holds ihp-sg13g2")
+    return Path(value)
 
 
 def rules_file():

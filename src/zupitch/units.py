@@ -2,6 +2,7 @@
 # units.py: SPICE-style numbers
 # ----------------------------------------------------------------------------------------------
 
+import math
 import re
 
 from zupitch.errors import InputError
@@ -12,12 +13,19 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)$")
 
 
-def parse_value(text):
-    """Read 10k, 6.5k, 50f or 2.42 as a float. Trailing unit letters (ohm, F) are ignored."""
+def parse_value(text, units=("ohm", "f", "s", "v", "a", "h")):
+    """Read 10k, 6.5k, 50f or 2.42 as a finite float, with one of the given unit names after it.
+
+    As in SPICE, m and M are milli and meg is mega.
+    """
     match = _NUMBER.match(str(text).strip().lower())
     if not match:
         raise InputError(f"value {text!r}: not a number")
     number, suffix, unit = match.groups()
-    if unit and unit not in ("ohm", "f", "s", "v", "a", "h"):
-        raise InputError(f"value {text!r}: unknown suffix {suffix or ''}{unit}")
-    return float(number) * SUFFIX.get(suffix, 1.0)
+    if unit and unit not in units:
+        allowed = f", only {' or '.join(units)}" if units else ""
+        raise InputError(f"value {text!r}: unit {unit!r} not taken here{allowed}")
+    value = float(number) * SUFFIX.get(suffix, 1.0)
+    if not math.isfinite(value):
+        raise InputError(f"value {text!r}: not a finite number")
+    return value

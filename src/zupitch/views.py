@@ -97,7 +97,10 @@ def _um(value, dbu):
 def lef(gds, name, pins, directions, cell_class="CORE"):
     """LEF abstract read from the drawn GDS: pin shapes named by their labels, the rest obstruction."""
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as exc:
+        raise ToolError(f"GDS {gds.name} unreadable: {str(exc).splitlines()[0]}") from None
     cell = layout.cell(name)
     if cell is None:
         raise ToolError(f"{gds}: no cell {name}")

@@ -50,11 +50,13 @@ this release are listed below.
 | `zupitch size EXPR --rn0 R --rp0 R --rstar R [--each] [--corner C]` | m, Z and W of every device, the gate order and the output drains |
 | `zupitch size EXPR --corner C --rstar R [--each]` | the same, sized with R0(m) of the calibration of corner C |
 | `zupitch size EXPR --r R` | the same in ratio mode |
-| `zupitch calib --corner C [--out DIR]` | tech/calib/C.toml with Rn0, Rp0, r, R0(m) for m = 1 to 4 and the bench conditions |
+| `zupitch calib --corner C [--out DIR]` | the checkout's tech/calib/C.toml, which `zupitch cell` reads, or DIR/C.toml, with Rn0, Rp0, r, R0(m) for m = 1 to 4 and the bench conditions |
 | `zupitch cell NAME [--rstar R] [--corner C] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
 | `zupitch char DIR [--corners tt,ss] [--cells A,B]` | DIR/lib/zupitch_C.lib for each corner, from DIR/extracted/NAME.spice, and the Verilog models with path delays |
 
-EXPR uses `!` for NOT, `*` for AND and `+` for OR. Values take SPICE suffixes (10k, 6k, 50f). C is tt or
+EXPR uses `!` for NOT, `*` for AND and `+` for OR, with at most 16 inputs, because the unateness check
+reads the whole truth table, and at most 64 levels of `!` and parentheses. Values take SPICE suffixes
+(10k, 6k, 50f), where m and M are milli and meg is mega, and a resistance may end in ohm. C is tt or
 ss. NAME is a library cell with a recipe under cells/ or one of the gates inv, nand2, nor2, aoi21,
 aoi22, oai21 and oai22, which need `--rstar`.
 
@@ -63,6 +65,11 @@ resistance of a stack of m equal devices divided by m. `zupitch cell` sizes each
 depth of its worst path, always from the checkout's tech/calib. `zupitch size` with explicit `--rn0` and
 `--rp0` uses those values at every depth, and with `--corner` it also prints the worst path that R0(m)
 of that corner predicts.
+
+The gate order is searched for the fewest diffusion breaks, then the fewest output drains. A gate whose
+search costs at most 1e6 strip evaluations tries every device order against every series order of both
+networks. A larger one tries the orders of the children inside each composition, exhaustively up to 1e5
+orders and beyond that as a seeded sample of 1e5 that starts with the order as written.
 
 `zupitch char` simulates the netlists that `signoff extract` writes, never the schematics, with one
 single-threaded ngspice run per table point on a pool of as many workers as the machine has cores. It
