@@ -6,11 +6,12 @@ zupitch CI budget
 =========
 
 Every bound of the CI run is kept as a count of runs times a measured time per run. The figures
-below come from two runs of ``bash .ci/run`` on clean clones of commit fa57ddf, each with an empty
-HOME and a copy of the locked limits beside it. The first run used the 8 cores of the development
-machine. The second run was pinned to two of them with ``taskset -c 0,1``, which stands in for a
-2-core machine, while ``make sweep`` ran on the other six. The Makefile prints the wall time of each
-step, and the sign-off prints the time of each group.
+below come from two runs of ``bash .ci/run`` on clean clones of commit 295b717, each with an empty
+HOME and a copy of the locked limits beside it. The first run had the 8 cores of the development
+machine to itself. The second run was pinned to two of them with ``taskset -c 0,1``, which stands in
+for a 2-core machine, while ``make sweep`` ran on the other six. The Makefile prints the wall time of
+each step, ``zupitch char`` prints the time of each cell and corner, and the sign-off prints the time of
+each group.
 
 2. Steps of the run
 ===================
@@ -26,31 +27,61 @@ The table below gives each step of ``make test`` with its run count and its wall
      - 2 cores
    * - Install (venv and pip)
      - 1
-     - 25 s
-     - 36 s
-   * - Unit tests (386 cases)
+     - 35 s
+     - 33 s
+   * - Unit tests (477 cases)
      - 1
-     - 94 s
-     - 140 s
+     - 198 s
+     - 199 s
    * - Cell build
      - 2 drawings
-     - 9 s
      - 12 s
+     - 11 s
+   * - Extraction and characterisation (``make lib``)
+     - 1,178 ngspice runs
+     - 96 s
+     - 298 s
    * - ``signoff run`` whole
      - 1
-     - 50 s
-     - 155 s
+     - 91 s
+     - 120 s
    * - Whole CI
      - 1
-     - 178 s
-     - 343 s
+     - 432 s
+     - 661 s
 
-One KLayout drawing takes about 4.5 s, and about 4 s of it is KLayout's start-up. The unit tests hold
-18 such drawings, the search of 1e5 sampled orders, two calibrations of 23 ngspice runs each and one
-worst-path deck of the zu_rmux_x1 schematic. The unit tests run on one core, except the calibration's
-pool of ngspice runs.
+The unit tests run on one core, except the calibration's pool of ngspice runs, so their time does not
+depend on the core count. They hold 18 KLayout drawings of about 4.5 s each, two calibrations of 23
+ngspice runs each, the searches of 1e5 sampled gate orders for NAND9 to NAND12 and NOR12 (about 4 s
+each), and about 25 s of command runs on bad input.
 
-3. Sign-off groups
+3. Characterisation
+===================
+
+``zupitch char`` runs one ngspice deck per table point on a pool of as many workers as the process may
+use. zu_rmux_x1 takes 12 input states by 49 points, so 588 runs, and one leakage run at each corner.
+zu_end has no tables. The table below gives the time of each cell and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Runs
+     - 8 cores
+     - 2 cores
+   * - zu_rmux_x1 at tt
+     - 589
+     - 45.3 s
+     - 151.6 s
+   * - zu_rmux_x1 at ss
+     - 589
+     - 46.5 s
+     - 143.2 s
+
+A run takes about 0.5 s of one core, so the 2-core time is about four times the 8-core time. Every
+further gate of four inputs adds about 90 s on 8 cores and 300 s on 2 cores for both corners.
+
+4. Sign-off groups
 ==================
 
 The sign-off runs its groups in parallel. The table below gives the time of each group that took a
@@ -65,24 +96,28 @@ second or more.
      - 2 cores
    * - drc
      - 2 cells
-     - 14 s
-     - 55 s
+     - 20 s
+     - 41 s
    * - abutment
      - 1 row set
-     - 16 s
-     - 72 s
+     - 19 s
+     - 50 s
    * - logic
-     - 3 (zu_rmux_x1 at tt and ss, and the corner check)
-     - 12 s
-     - 60 s
+     - zu_rmux_x1 at tt and ss, and zu_end's bench
+     - 7 s
+     - 51 s
+   * - arcs
+     - 50 items, zu_rmux_x1 at tt and ss
+     - 9 s
+     - 51 s
    * - spec
-     - 2 rows, one worst-path deck at each corner
-     - 15 s
-     - 36 s
+     - 3 rows, the worst-path deck at each corner and zu_end's supply bench
+     - 22 s
+     - 51 s
    * - faults
      - 5 planted faults
-     - 34 s
-     - 82 s
+     - 67 s
+     - 67 s
    * - lvs
      - 4
      - 1 s
@@ -92,14 +127,14 @@ second or more.
      - 1 s
      - 2 s
 
-Each planted fault rebuilds the cells (about 9 s) or runs two unit tests, and then runs the one check
+Each planted fault rebuilds the cells (about 10 s) or runs two unit tests, and then runs the one check
 that must fail. The fault path_sum_ignored runs the worst-path deck at both corners.
 
-4. Against the plan's bounds
+5. Against the plan's bounds
 ============================
 
-The measured steps stand well inside the plan's bounds. Install and unit tests take 119 s against
-5 minutes, the cell build takes 9 s against 3 minutes, and the whole sign-off takes 50 s against
-25 minutes on 8 cores. The whole run takes 3 minutes on 8 cores and 6 minutes on 2, against 60
-minutes. The characterisation, the ORFS block and the macro are not built yet, so their bounds of 10, 6
-and 3 minutes stay estimates until their releases measure them.
+The measured steps stand inside the plan's bounds. Install and unit tests take 233 s against
+5 minutes, the cell build takes 12 s against 3 minutes, the characterisation 96 s against 10 minutes
+and the whole sign-off 91 s against 25 minutes on 8 cores. The whole run takes 7 minutes on 8 cores and
+11 minutes on 2, against 60 minutes. The ORFS block and the macro are not built yet, so their bounds of
+6 and 3 minutes stay estimates until their releases measure them.
