@@ -46,7 +46,7 @@ strip hold.
 
 The generator's gates inv, nand2, nor2, aoi21, aoi22, oai21 and oai22 were drawn at R* of 2, 3, 4, 10,
 20 and 40 kOhm, which folds them into one to four fingers. They passed the sign-off items drc, lvs, lef,
-pex and abutment at every R* in the run of ``make sweep`` on commit fa57ddf. Only zu_rmux_x1 and
+pex and abutment at every R* in the run of ``make sweep`` on commit 295b717. Only zu_rmux_x1 and
 zu_end are library cells of this release.
 
 3. zu_rmux_x1
