@@ -102,7 +102,7 @@ compare: cells
 	@mkdir -p build/compare
 	@signoff extract signoff/zupitch.toml zu_rmux_x1 $(KIT_AOI22) > build/compare/extract.txt 2>&1 || \
 	  { cat build/compare/extract.txt; exit 1; }
-	@for corner in tt ss; do \
+	@for corner in $(CORNERS); do \
 	  for cell in zu_rmux_x1 $(KIT_AOI22); do \
 	    stick=none; [ $$cell = zu_rmux_x1 ] && stick=$(BUILD)/$$cell/$$cell.stick.json; \
 	    PYTHONPATH=src $(PYTHON) -m zupitch.worstpath $$cell --corner $$corner --function '!(A1*A2+B1*B2)' \

@@ -77,7 +77,7 @@ def test_arc_against_hand_deck(rmux, tmp_path):
             spice.read_measures(log, ("delay_rise", "delay_fall", "slew_rise", "slew_fall")).items()}
 
     # Characteriser's deck
-    header = [f".lib {calib.MODEL_LIBRARY} {calib.CORNERS['tt'].section}", ".temp 25", f".include {SCHEMATIC}"]
+    header = calib.model_header("tt", SCHEMATIC)
     path_ohm = _path_ohm(rmux)
     deck = char.arc_deck(CELL, "tt", header, worstpath.ports(SCHEMATIC, CELL), case, slew_ns, load_pf,
                          path_ohm, VDD)

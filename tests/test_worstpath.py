@@ -195,8 +195,7 @@ def rmux(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("cells")
     cells.build_cell("zu_rmux_x1", out_dir=out_dir)
     folder = out_dir / "zu_rmux_x1"
-    header = [f".lib {calib.MODEL_LIBRARY} {calib.CORNERS['tt'].section}", ".temp 25",
-              f".include {folder / 'zu_rmux_x1.spice'}"]
+    header = calib.model_header("tt", folder / "zu_rmux_x1.spice")
     measured = worstpath.measure("zu_rmux_x1", AOI22, folder / "zu_rmux_x1.spice", header, "tt", VDD,
                                  out_dir / "run")
     predicted = worstpath.predict(folder / "zu_rmux_x1.stick.json", AOI22, calib.load("tt"))

@@ -73,6 +73,15 @@ def _prepare(corner_name):
     return _Setup(corner, spice.simulator(), spice.template(BENCH), spice.template(STACK_BENCH))
 
 
+def model_header(corner, netlist):
+    """Deck lines that load the corner's models and temperature and include a cell netlist."""
+    setup = CORNERS.get(corner)
+    if setup is None:
+        raise InputError(f"corner {corner!r}: unknown, use {' or '.join(CORNERS)}")
+    return [f".lib {MODEL_LIBRARY} {setup.section}", f".temp {setup.temp_c:g}",
+            f".include {Path(netlist).resolve()}"]
+
+
 def _simulate(setup, deck_name, label, deck_text, names):
     """Run one deck in its own folder and return its named measures. The folder of a failed run stays."""
     run_dir = Path(tempfile.mkdtemp(prefix=f"zupitch-calib-{setup.corner.name}-{label}-"))

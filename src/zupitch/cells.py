@@ -15,7 +15,7 @@ from zupitch.units import parse_value
 
 ROOT = Path(__file__).resolve().parents[2]
 SLICE_MACRO = ROOT / "klayout" / "zu_slice.rb"
-CALIB_DIR = ROOT / "tech" / "calib"
+CALIB_DIR = calib.CALIB_DIR
 RECIPES = ROOT / "cells"
 
 GATES = {

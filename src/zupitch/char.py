@@ -89,21 +89,6 @@ def _netlist(folder, cell):
     return path
 
 
-def _header(corner, netlist):
-    setup = calib.CORNERS[corner]
-    return [f".lib {calib.MODEL_LIBRARY} {setup.section}", f".temp {setup.temp_c:g}",
-            f".include {netlist.resolve()}"]
-
-
-def _nodes(names, mapping):
-    nodes = []
-    for name in names:
-        if name not in mapping:
-            raise InputError(f"port {name}: not a supply, the output or an input of the function")
-        nodes.append(mapping[name])
-    return nodes
-
-
 # ----------------------------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------------------------
@@ -128,7 +113,7 @@ def arc_deck(cell, corner, header, names, case, slew_ns, load_pf, path_ohm, vdd)
     """One ngspice deck of one input state, one input slew and one load."""
     mapping = {"VDD": "vdd0", "VSS": "0", worstpath.OUTPUT: "y0", case.pin: "in0"}
     mapping.update({pin: f"held_{pin}" for pin, _ in case.held})
-    loads = [dict(index=0, pf=f"{load_pf:g}", nodes=_nodes(names, mapping))]
+    loads = [dict(index=0, pf=f"{load_pf:g}", nodes=worstpath.nodes(names, mapping))]
     high, low = SLEW_HIGH / 100 * vdd, SLEW_LOW / 100 * vdd
     edges = {"rise": (f"{low:g}", f"{high:g}"), "fall": (f"{high:g}", f"{low:g}")}
     times = {key: f"{value:.6g}" for key, value in _edges(slew_ns, load_pf, path_ohm).items()}
@@ -169,7 +154,7 @@ def leak_deck(cell, corner, header, names, inputs, vdd):
         mapping = {"VDD": f"vdd{index}", "VSS": "0", worstpath.OUTPUT: f"y{index}"}
         mapping.update({pin: f"s{index}_{pin}" for pin in inputs})
         levels = [(pin, f"{vdd:g}" if value else "0") for pin, value in state.items()]
-        rows.append(dict(index=index, when=_when(state), levels=levels, nodes=_nodes(names, mapping)))
+        rows.append(dict(index=index, when=_when(state), levels=levels, nodes=worstpath.nodes(names, mapping)))
     return spice.template(LEAK_BENCH).render(cell=cell, corner=corner, header=header, states=rows,
                                              vdd=f"{vdd:g}")
 
@@ -266,7 +251,7 @@ def characterise(folder, cell, corner, pool, sim, work):
     netlist = _netlist(folder, cell)
     names = worstpath.ports(netlist, cell)
     vdd = calib.CORNERS[corner].vdd
-    header = _header(corner, netlist)
+    header = calib.model_header(corner, netlist)
     inputs = logic.inputs(function)
     found = worstpath.cases(function, vdd)
 

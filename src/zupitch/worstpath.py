@@ -105,21 +105,18 @@ def ports(netlist, cell):
     return [token for token in match.group(1).split() if "=" not in token]
 
 
+def nodes(names, mapping):
+    """Deck nodes for a cell's ports in .subckt order."""
+    missing = [name for name in names if name not in mapping]
+    if missing:
+        raise InputError(f"port {missing[0]}: neither a supply, the output {OUTPUT} nor an input of the function")
+    return [mapping[name] for name in names]
+
+
 def _nodes(case, names):
-    nodes = []
-    held = dict(case.held)
-    for name in names:
-        if name in SUPPLIES:
-            nodes.append(SUPPLIES[name])
-        elif name == OUTPUT:
-            nodes.append(f"{case.index}_y")
-        elif name == case.pin:
-            nodes.append(f"{case.index}_in")
-        elif name in held:
-            nodes.append(f"{case.index}_{name}")
-        else:
-            raise InputError(f"port {name}: neither a supply, the output {OUTPUT} nor an input of the function")
-    return nodes
+    mapping = dict(SUPPLIES, **{OUTPUT: f"{case.index}_y", case.pin: f"{case.index}_in"})
+    mapping.update({pin: f"{case.index}_{pin}" for pin, _ in case.held})
+    return nodes(names, mapping)
 
 
 def render(cell, corner, vdd, header, names, found):
@@ -223,13 +220,6 @@ def figures(measured, predicted=None):
 # Entry point
 # ----------------------------------------------------------------------------------------------
 
-def _kit_header(corner):
-    setup = calib.CORNERS.get(corner)
-    if setup is None:
-        raise InputError(f"corner {corner!r}: unknown, use {' or '.join(calib.CORNERS)}")
-    return [f".lib {calib.MODEL_LIBRARY} {setup.section}", f".temp {setup.temp_c:g}"], setup.vdd
-
-
 def _function(cell, text):
     if text is not None:
         function, stages, _ = logic.core(text)
@@ -256,8 +246,8 @@ def main(argv=None):
             raise InputError("no corner: give --corner or run under the sign-off")
         if args.netlist:
             netlist = Path(args.netlist)
-            header, vdd = _kit_header(corner)
-            header.append(f".include {netlist.resolve()}")
+            header = calib.model_header(corner, netlist)
+            vdd = calib.CORNERS[corner].vdd
         elif os.environ.get("SIGNOFF_NETLIST"):
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             header = [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}", f".include {netlist.resolve()}"]
