@@ -8,7 +8,7 @@ STAMP    = $(VENV)/.installed
 ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
 CELLS    = zu_rmux_x1 zu_end
 GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
-SWEEP    = 2k 3k 4k 10k 20k 40k
+SWEEP    = 2k 3k 4k 6k 10k 20k 40k
 BUILD    = build/cells
 CORNERS  = tt ss
 
@@ -36,6 +36,7 @@ $(STAMP):
 cells: | $(STAMP)
 	@start=$$(date +%s); \
 	  for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done; \
+	  PYTHONPATH=src $(PYTHON) -m zupitch.scan $(foreach cell,$(CELLS),$(BUILD)/$(cell)/$(cell).gds) || exit 1; \
 	  echo "time cells: $$(( $$(date +%s) - start )) s"
 
 # Extraction by the sign-off, then tables at both corners
@@ -86,7 +87,7 @@ test: pytest signoff
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.txt
 
-# Every gate of the generator at several R*, through the drawn checks
+# Every gate of the generator at several R*, through the drawn checks, the scan and the widths
 sweep: | $(STAMP)
 	@for rstar in $(SWEEP); do \
 	  for gate in $(GATES); do $(ZUPITCH) cell $$gate --rstar $$rstar -o build/sweep/$$rstar > /dev/null || exit 1; done; \
@@ -94,7 +95,11 @@ sweep: | $(STAMP)
 	  signoff run signoff/sweep.toml -D rstar=$$rstar --only drc,lvs,lef,pex,abutment \
 	    > build/sweep/$$rstar.txt 2>&1; status=$$?; \
 	  tail -n 1 build/sweep/$$rstar.txt; [ $$status -eq 0 ] || exit 1; \
+	  PYTHONPATH=src $(PYTHON) -m zupitch.scan build/sweep/$$rstar/*/*.gds > build/sweep/$$rstar.scan.txt || \
+	    { cat build/sweep/$$rstar.scan.txt; exit 1; }; \
 	done
+	@PYTHONPATH=src $(PYTHON) -m zupitch.widths build/sweep --rstars $$(echo $(SWEEP) | tr ' ' ',') \
+	  --rst build/sweep/widths.rst
 
 # Worst paths of zu_rmux_x1 and sg13g2_a22oi_1, both extracted by the sign-off, at tt and ss
 KIT_AOI22 = sg13g2_a22oi_1
@@ -111,6 +116,7 @@ compare: cells
 	    echo "$$cell $$corner: $$(tr '\n' ' ' < build/compare/$$cell.$$corner.txt)"; \
 	  done; \
 	done
+	@PYTHONPATH=src $(PYTHON) -m zupitch.compare zu_rmux_x1 $(KIT_AOI22) --corners $$(echo $(CORNERS) | tr ' ' ',')
 
 clean:
 	rm -rf build

@@ -11,9 +11,7 @@ LAYERS = {
   metal1:    [8, 0],
   m1pin:     [8, 2],
   m1text:    [8, 25],
-  metal2:    [10, 0],
   psd:       [14, 0],
-  via1:      [19, 0],
   nwell:     [31, 0],
   boundary:  [189, 0],
 }
@@ -48,7 +46,7 @@ class Slice
   end
 
   def merge
-    [:activ, :gatpoly, :metal1, :metal2, :psd].each do |layer|
+    [:activ, :gatpoly, :metal1, :psd].each do |layer|
       region = RBA::Region.new(@cell.shapes(@index[layer]))
       @cell.shapes(@index[layer]).clear
       @cell.shapes(@index[layer]).insert(region.merged)
@@ -131,232 +129,24 @@ end
 # Gate slice
 # ----------------------------------------------------------------------------------------------
 
-class GateSlice
-  def initialize(stick, rules)
-    @stick = stick
-    @rules = rules
-    @row = stick['row']
-    @rows = stick['rows']
-    @gates = stick['gates']
-    @gaps = stick['gaps']
-    @length = rules['Gat_a']
-    @cnt = rules['Cnt_a']
-    @ext_contact = rules['Cnt_c'] + rules['Cnt_a'] + rules['Cnt_f']
-    @ext_plain = rules['Act_c']
-    @shared_gap = 2 * rules['Cnt_f'] + rules['Cnt_a']
-  end
-
-  # Gap widths
-  def region_extent(region)
-    region['contact'] ? @ext_contact : @ext_plain
-  end
-
-  def gap_width(index)
-    gap = @gaps[index]
-    ends = index == 0 || index == @gates.size
-    %w[nmos pmos].map do |kind|
-      regions = gap[kind]
-      if ends
-        region_extent(regions[0])
-      elsif regions.size == 1
-        @shared_gap
-      else
-        region_extent(regions[0]) + @rules['Act_b'] + region_extent(regions[1])
-      end
-    end.max
-  end
-
-  # Column positions
-  def place
-    widths = (0..@gates.size).map { |index| gap_width(index) }
-    content = widths.sum + @gates.size * @length
-    site = @row['site']
-    @width = ((content + 2 * @row['side']) / site - 1e-6).ceil * site
-    x = snap((@width - content) / 2)
-    @gap_left = []
-    @gap_right = []
-    @gate_x = []
-    widths.each_with_index do |w, index|
-      @gap_left << x
-      @gap_right << x + w
-      x += w
-      next if index == @gates.size
-      @gate_x << x + @length / 2
-      x += @length
-    end
-  end
-
-  def gap_centre(index)
-    (@gap_left[index] + @gap_right[index]) / 2
-  end
-
-  # Region x-range and contact centre
-  def region_span(index, side, regions)
-    left, right = @gap_left[index], @gap_right[index]
-    if index == 0
-      left = right - region_extent(regions[0])
-      [left, right, right - @rules['Cnt_f'] - @cnt / 2]
-    elsif index == @gates.size
-      right = left + region_extent(regions[0])
-      [left, right, left + @rules['Cnt_f'] + @cnt / 2]
-    elsif regions.size == 1
-      [left, right, (left + right) / 2]
-    elsif side == 0
-      [left, left + region_extent(regions[0]), left + @rules['Cnt_f'] + @cnt / 2]
+def draw_gate(stick)
+  slice = Slice.new(stick['cell'])
+  stick['shapes'].each do |shape|
+    layer = shape['layer'].to_sym
+    raise "unknown layer #{layer} in the stick" unless LAYERS.key?(layer)
+    x1, y1, x2, y2 = shape['box']
+    if shape['pin']
+      slice.pin(shape['net'], x1, y1, x2, y2)
     else
-      [right - region_extent(regions[1]), right, right - @rules['Cnt_f'] - @cnt / 2]
+      slice.box(layer, x1, y1, x2, y2)
     end
   end
-
-  # Finger widths beside a gap
-  def neighbour_widths(index, side, kind, regions)
-    key = kind == 'nmos' ? 'wn' : 'wp'
-    left = index > 0 ? @gates[index - 1][key] : nil
-    right = index < @gates.size ? @gates[index][key] : nil
-    if regions.size == 2
-      side == 0 ? [left] : [right]
-    else
-      [left, right].compact
-    end
-  end
-
-  def band(kind, width)
-    if kind == 'nmos'
-      [@rows['nmos_bottom'], @rows['nmos_bottom'] + width]
-    else
-      [@rows['pmos_top'] - width, @rows['pmos_top']]
-    end
-  end
-
-  def track_y(kind, track)
-    @rows[kind == 'nmos' ? 'nmos_tracks' : 'pmos_tracks'][track]
-  end
-
-  def draw
-    place
-    slice = Slice.new(@stick['cell'])
-    draw_row(slice, @row, @rules, @width)
-    height = @row['height']
-    via_half = @rules['V1_a'] / 2
-    via_reach = via_half + @rules['V1_c1']
-    strap_half = @rows['strap_width'] / 2
-    m2_half = @rules['Mn_a'] / 2
-    m2_end = via_half + @rules['Vn_c1']
-    strap_x = {}
-    output_strap = nil
-
-    # Gates and their Activ
-    @gates.each_with_index do |gate, index|
-      x = @gate_x[index]
-      slice.box(:gatpoly, x - @length / 2, @rows['nmos_bottom'] - @rules['Gat_c'],
-                x + @length / 2, @rows['pmos_top'] + @rules['Gat_c'])
-      %w[nmos pmos].each do |kind|
-        y1, y2 = band(kind, gate[kind == 'nmos' ? 'wn' : 'wp'])
-        slice.box(:activ, x - @length / 2, y1, x + @length / 2, y2)
-      end
-    end
-
-    # Diffusion regions, contacts and straps
-    @gaps.each_with_index do |gap, index|
-      %w[nmos pmos].each do |kind|
-        regions = gap[kind]
-        regions.each_with_index do |region, side|
-          x1, x2, xc = region_span(index, side, regions)
-          widths = neighbour_widths(index, side, kind, regions)
-          y1, y2 = band(kind, widths.max)
-          slice.box(:activ, x1, y1, x2, y2)
-          next unless region['contact']
-
-          c1, c2 = band(kind, widths.min)
-          low = c1 + @rules['Cnt_c']
-          high = c2 - @rules['Cnt_c']
-          pitch = @cnt + @rules['Cnt_b']
-          count = [((high - low + @rules['Cnt_b']) / pitch + 1e-6).floor, 1].max
-          raise "region #{index} of #{kind} too narrow for a contact" if high - low < @cnt - 1e-6
-          start = snap(low + ((high - low) - (count * @cnt + (count - 1) * @rules['Cnt_b'])) / 2)
-          count.times do |k|
-            y = start + k * pitch
-            slice.box(:cont, xc - @cnt / 2, y, xc + @cnt / 2, y + @cnt)
-          end
-          s1 = start - @rules['M1_c1']
-          s2 = start + count * @cnt + (count - 1) * @rules['Cnt_b'] + @rules['M1_c1']
-
-          if region['net'] == 'VSS'
-            s1 = 0
-          elsif region['net'] == 'VDD'
-            s2 = height
-          end
-          unless region['track'].nil?
-            y = track_y(kind, region['track'])
-            s1 = [s1, y - via_reach].min
-            s2 = [s2, y + via_reach].max
-            slice.box(:via1, xc - via_half, y - via_half, xc + via_half, y + via_half)
-          end
-
-          # Least Metal1 area, grown towards the pads
-          short = @rules['M1_d'] / @rows['strap_width'] - (s2 - s1)
-          if short > 0
-            if kind == 'nmos'
-              s2 = [snap_up(s2 + short), @rows['nmos_strap_top']].min
-            else
-              s1 = [snap(s1 - short - 0.0025), @rows['pmos_strap_bottom']].max
-            end
-          end
-          if region['net'] == @stick['output']
-            slice.pin(region['net'], xc - strap_half, s1, xc + strap_half, s2)
-            slice.text(region['net'], xc, (s1 + s2) / 2)
-            output_strap = true
-          elsif %w[VDD VSS].include?(region['net'])
-            slice.pin(region['net'], xc - strap_half, s1, xc + strap_half, s2)
-          else
-            slice.box(:metal1, xc - strap_half, s1, xc + strap_half, s2)
-          end
-          strap_x[[kind, index, side]] = xc
-        end
-      end
-    end
-
-    # Metal2 trunks and the output link
-    link_x = gap_centre(@stick['link']['gap'])
-    @stick['trunks'].each do |trunk|
-      xs = trunk['slots'].map { |gap, side| strap_x.fetch([trunk['strip'], gap, side]) }
-      xs << link_x unless trunk['link_gap'].nil?
-      y = trunk['y']
-      slice.box(:metal2, xs.min - m2_end, y - m2_half, xs.max + m2_end, y + m2_half)
-    end
-    y_low = track_y('nmos', 0)
-    y_high = track_y('pmos', 0)
-    slice.box(:metal2, link_x - m2_half, y_low - m2_half, link_x + m2_half, y_high + m2_half)
-
-    # Gate pads
-    pad_y = @rows['pad_y']
-    poly_half = @cnt / 2 + @rules['Cnt_d']
-    @stick['groups'].each do |group|
-      first = @gate_x[group['first']]
-      last = @gate_x[group['first'] + group['count'] - 1]
-      x = group['pad'].key?('gate') ? @gate_x[group['pad']['gate']] : gap_centre(group['pad']['gap'])
-      if group['count'] == 1
-        slice.box(:gatpoly, x - poly_half, pad_y - poly_half, x + poly_half, pad_y + poly_half)
-      else
-        slice.box(:gatpoly, first - @length / 2, pad_y - poly_half, last + @length / 2, pad_y + poly_half)
-      end
-      slice.box(:cont, x - @cnt / 2, pad_y - @cnt / 2, x + @cnt / 2, pad_y + @cnt / 2)
-      w = @rows['pad_width'] / 2
-      h = @rows['pad_height'] / 2
-      slice.pin(group['input'], x - w, pad_y - h, x + w, pad_y + h)
-      slice.text(group['input'], x, pad_y)
-    end
-    raise 'no output strap' if output_strap.nil?
-
-    # Select implant over the pull-up strip and on the ground rail
-    # The rail band joins the kit cells' own, which would be too small alone between two slices.
-    band = @row['tie_reach'] + @rules['pSD_c1']
-    slice.box(:psd, 0, @rows['psd_bottom'], @width, @rows['psd_top'])
-    slice.box(:psd, 0, -band, @width, band)
-
-    slice.merge
-    slice
-  end
+  stick['labels'].each { |label| slice.text(label['net'], label['x'], label['y']) }
+  height = stick['row']['height']
+  slice.text('VSS', stick['width'] / 2, 0)
+  slice.text('VDD', stick['width'] / 2, height)
+  slice.merge
+  slice
 end
 
 # ----------------------------------------------------------------------------------------------
@@ -370,7 +160,7 @@ rules = JSON.parse(File.read(stick['rules']))['drc_rules']
 
 slice = case stick['kind']
         when 'tap' then draw_tap(stick, rules)
-        when 'gate' then GateSlice.new(stick, rules).draw
+        when 'gate' then draw_gate(stick)
         else raise "unknown slice kind #{stick['kind']}"
         end
 slice.write($gds)

@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from zupitch import cells, template
+from zupitch import cells, template, widths
 
 RSTARS = ("6k", "20k")
 
@@ -38,14 +38,18 @@ def test_row_template(built, gate, rstar):
     assert round(frame.width() * dbu / template.ROW["site"], 6) % 1 == 0
     assert frame.height() * dbu == pytest.approx(template.ROW["height"])
 
-    # Metal2 inset from both sides by half its spacing
-    inset = rules["Mn_b"] / 2 / dbu
-    metal2 = _layer(cell, layout, 10, 0).bbox()
-    assert metal2.left >= frame.left + inset and metal2.right <= frame.right - inset
+    # Metal1 kept half its spacing from the sides, the rails aside
+    inset = rules["M1_b"] / 2 / dbu
+    rail = template.ROW["rail_half"] / dbu
+    for shape in _layer(cell, layout, 8, 0).merged().each():
+        box = shape.bbox()
+        if box.bottom < rail or box.top > frame.top - rail:
+            continue
+        assert box.left >= frame.left + inset and box.right <= frame.right - inset
 
     # Activ kept clear of the sides
     activ = _layer(cell, layout, 1, 0).bbox()
-    side = template.ROW["side"] / dbu
+    side = template.ROW["gate_side"] / dbu
     assert activ.left >= side - 1 and activ.right <= frame.right - side + 1
 
     # Pins inside the cell and clear of its sides, the rails aside
@@ -54,3 +58,15 @@ def test_row_template(built, gate, rstar):
         if box.bottom < 0 or box.top > frame.top:
             continue
         assert box.left > frame.left and box.right < frame.right
+
+
+# ----------------------------------------------------------------------------------------------
+# Pin size against the kit
+# ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rstar", RSTARS)
+@pytest.mark.parametrize("gate", sorted(cells.GATES))
+def test_pins_no_smaller_than_the_kits(built, gate, rstar):
+    kit = widths.Kit(template.pdk_root() / widths.KIT_LEF)
+    row = widths.read_row(built, rstar, gate, kit)
+    assert not row.small_pin, (row.pin, row.kit_pin)

@@ -157,8 +157,13 @@ def strip(network, names, output, fold=1):
                     step[nets[-1]] = (new, starts + [start])
         best = step
     cost, starts = min(best.values(), key=lambda item: item[0])
+    return layout(network, names, starts, fold, cost)
 
+
+def layout(network, names, starts, fold, cost=None):
+    """Regions and gaps of the devices in this order, each starting on the given net."""
     regions, gaps = [], []
+    breaks = 0
     for name, start in zip(names, starts):
         drain, source = network.edges[name]
         nets = finger_nets(start, source if start == drain else drain, fold)
@@ -168,12 +173,15 @@ def strip(network, names, output, fold=1):
             regions.append((nets[0], [name]))
             if gaps:
                 gaps[-1].append(nets[0])
+                breaks += 1
             else:
                 gaps.append([nets[0]])
         for net in nets[1:]:
             regions.append((net, [name]))
             gaps.append([net])
-    return Strip(list(names), starts, regions, gaps, cost[0], cost[1])
+    if cost is None:
+        cost = (breaks, sum(net == network.output for net, _ in regions))
+    return Strip(list(names), list(starts), regions, gaps, cost[0], cost[1])
 
 
 # Costs are kept as one integer, breaks first, so that the search compares plain numbers.
@@ -289,3 +297,65 @@ def place(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED, evaluation_limit=EVALU
     nmos = strip(pdn, [by_leaf_n[leaf] for leaf in best], pdn.output, fold)
     pmos = strip(pun, [by_leaf_p[leaf] for leaf in best], pun.output, fold)
     return Placement(best, nmos, pmos, total, tried, exhaustive, fold, seed, pdn, pun)
+
+
+# ----------------------------------------------------------------------------------------------
+# Ranked placements
+# ----------------------------------------------------------------------------------------------
+
+CANDIDATE_DEVICES = 6      # most devices whose every orientation is ranked
+
+
+def _orientations(network, names, fold):
+    """Every start net of every device, as strips with their costs."""
+    pairs = []
+    for name in names:
+        drain, source = network.edges[name]
+        pairs.append([drain, source] if drain != source else [drain])
+    return [layout(network, names, starts, fold) for starts in itertools.product(*pairs)]
+
+
+def candidates(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED, evaluation_limit=EVALUATION_LIMIT):
+    """Placements from the best of `place` on, then every order, series order and orientation
+    of a small gate in rising breaks, output drains and output regions.
+
+    Two candidates with the same nets in every gap of both strips are given once.
+    """
+    first = place(pdn, pun, fold, limit, seed, evaluation_limit)
+    yield first
+    count = len(devices(pdn.tree))
+    if count > CANDIDATE_DEVICES or not first.exhaustive:
+        return
+    leaves = sorted(device.leaf for device in devices(pdn.tree))
+    variants = []
+    for network in (pdn, pun):
+        variants.append([build_network(network.kind, tree, network.output, network.rail)
+                         for tree in series_orders(network.tree)])
+    ranked = []
+    for order in itertools.permutations(leaves):
+        for network_n in variants[0]:
+            names_n = [{d.leaf: d.name for d in devices(network_n.tree)}[leaf] for leaf in order]
+            strips_n = _orientations(network_n, names_n, fold)
+            drains_n = len(network_n.output_devices())
+            for network_p in variants[1]:
+                names_p = [{d.leaf: d.name for d in devices(network_p.tree)}[leaf] for leaf in order]
+                strips_p = _orientations(network_p, names_p, fold)
+                drains_p = len(network_p.output_devices())
+                for strip_n in strips_n:
+                    for strip_p in strips_p:
+                        key = (strip_n.breaks + strip_p.breaks, drains_n + drains_p,
+                               strip_n.output_regions + strip_p.output_regions)
+                        ranked.append((key, len(ranked), order, network_n, network_p, strip_n, strip_p))
+    ranked.sort(key=lambda item: item[:2])
+    seen = {(_shape(first.pdn, first.nmos), _shape(first.pun, first.pmos))}
+    for _, _, order, network_n, network_p, strip_n, strip_p in ranked:
+        shape = (_shape(network_n, strip_n), _shape(network_p, strip_p))
+        if shape in seen:
+            continue
+        seen.add(shape)
+        yield Placement(list(order), strip_n, strip_p, first.orders, first.tried, True, fold, seed,
+                        network_n, network_p)
+
+
+def _shape(network, strip):
+    return tuple(tuple(gap) for gap in strip.gaps), tuple(network.gates[name] for name in strip.devices)

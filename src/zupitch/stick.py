@@ -6,7 +6,7 @@ import json
 import math
 from dataclasses import asdict
 
-from zupitch import euler, sizing, template
+from zupitch import euler, route, sizing, template
 from zupitch.errors import InputError
 
 def fold_count(stage, rows):
@@ -26,7 +26,7 @@ def finger_widths(stage, fold):
 
 
 # ----------------------------------------------------------------------------------------------
-# Diffusion regions and tracks
+# Diffusion regions
 # ----------------------------------------------------------------------------------------------
 
 def _regions(gaps, output, rail):
@@ -34,89 +34,62 @@ def _regions(gaps, output, rail):
     for regions in gaps:
         for net in regions:
             counts[net] = counts.get(net, 0) + 1
-    plan = []
-    for regions in gaps:
-        plan.append([{"net": net, "contact": net in (output, rail) or counts[net] > 1, "track": None}
-                     for net in regions])
-    return plan
-
-
-def _slots(plan):
-    """(gap, side) of every contacted region, left to right."""
-    return [(gap, side) for gap, regions in enumerate(plan)
-            for side, region in enumerate(regions) if region["contact"]]
-
-
-def _assign_tracks(plan, kind, output, rail, tracks, link_gap):
-    slots = _slots(plan)
-    order = {slot: position for position, slot in enumerate(slots)}
-    spans = {}
-    for gap, side in slots:
-        net = plan[gap][side]["net"]
-        if net == rail:
-            continue
-        spans.setdefault(net, []).append((gap, side))
-    trunks = []
-    nets = [net for net in spans if net == output or len(spans[net]) > 1]
-    if output not in spans:
-        raise InputError(f"{kind} strip has no output region")
-    free_from = {}
-    for net in sorted(nets, key=lambda item: (item != output, order[spans[item][0]])):
-        members = spans[net]
-        first, last = order[members[0]], order[members[-1]]
-        if net == output:
-            track = 0
-        else:
-            track = next((t for t in range(1, len(tracks)) if free_from.get(t, 0) <= first), None)
-            if track is None:
-                raise InputError(f"{kind} strip needs more than {len(tracks)} Metal2 tracks")
-            free_from[track] = last + 1
-        for gap, side in members:
-            plan[gap][side]["track"] = track
-        trunks.append({"strip": kind, "net": net, "track": track, "y": tracks[track],
-                       "slots": [list(slot) for slot in members],
-                       "link_gap": link_gap if net == output else None})
-    return trunks
-
-
-def _pad_positions(groups):
-    """Pad x in half-pitch units: gate g at 2g+1, gap j at 2j."""
-    return [2 * group["pad"]["gate"] + 1 if "gate" in group["pad"] else 2 * group["pad"]["gap"]
-            for group in groups]
-
-
-def _link_gap(plans, groups, gate_count, output):
-    pads = _pad_positions(groups)
-    outputs = [2 * gap for plan in plans.values() for gap, regions in enumerate(plan)
-               if any(region["net"] == output for region in regions)]
-    centre = sum(outputs) / len(outputs)
-    best = None
-    for gap in range(gate_count + 1):
-        clearance = min(abs(2 * gap - pad) for pad in pads)
-        key = (-min(clearance, 2), abs(2 * gap - centre), gap)
-        if best is None or key < best[0]:
-            best = (key, gap)
-    return best[1]
+    return [[{"net": net, "contact": net in (output, rail) or counts[net] > 1} for net in regions]
+            for regions in gaps]
 
 
 # ----------------------------------------------------------------------------------------------
 # Stick
 # ----------------------------------------------------------------------------------------------
 
+CANDIDATE_LIMIT = 2000    # most gate orders tried for a Metal1 route
+
+
 def build(name, stage, rules=None, rules_path=None):
     rules = rules or template.load_rules(rules_path)
     rows = template.rows(rules)
     fold = fold_count(stage, rows)
-    # A folded gate is placed again and may take other series orders, which the schematic follows
-    if fold > 1:
-        stage.placement = euler.place(stage.pdn, stage.pun, fold=fold)
-        stage.pdn, stage.pun = stage.placement.pdn, stage.placement.pun
-    placement = stage.placement
     fingers = finger_widths(stage, fold)
+    tried = 0
+    for placement in euler.candidates(stage.pdn, stage.pun, fold=fold):
+        tried += 1
+        plan = _plan(name, stage, placement, fold, fingers, rules, rules_path, rows)
+        routed = route.route(plan, rules, rows)
+        if routed is not None:
+            break
+        if tried == CANDIDATE_LIMIT:
+            placement = None
+            break
+    else:
+        placement = None
+    if placement is None:
+        raise InputError(f"cell {name}: no gate order of {tried} tried routes on Metal1")
 
+    # The schematic follows the series orders of the routed placement
+    stage.placement = placement
+    stage.pdn, stage.pun = placement.pdn, placement.pun
+    cols, found, extra = routed
+    middle = pad_middle(found)
+    labels = [{"net": group["input"], "x": x, "y": middle} for group, x in zip(plan["groups"], found["pads"])]
+    labels.append({"net": stage.output, "x": found["bars"][0], "y": middle})
+    plan.update({
+        "orders_tried": tried,
+        "sites": cols.sites,
+        "width": cols.width,
+        "gate_x": cols.gate_x,
+        "widened": {str(gap): value for gap, value in extra.items() if value},
+        "pads": found["pads"],
+        "bars": found["bars"],
+        "shapes": [shape.as_dict() for shape in found["shapes"]],
+        "labels": labels,
+    })
+    return plan
+
+
+def _plan(name, stage, placement, fold, fingers, rules, rules_path, rows):
     gates, groups = [], []
     for index, (name_n, name_p) in enumerate(zip(placement.nmos.devices, placement.pmos.devices)):
-        gate = stage.pdn.gates[name_n]
+        gate = placement.pdn.gates[name_n]
         first = index * fold
         for _ in range(fold):
             gates.append({"input": gate, "group": index, "nmos": name_n, "pmos": name_p,
@@ -128,15 +101,10 @@ def build(name, stage, rules=None, rules_path=None):
     if repeated:
         raise InputError(f"cell {name}: input {repeated[0]} drives two devices; the slice drawer "
                          "joins one pad per input")
-
     plans = {
         "nmos": _regions(placement.nmos.gaps, stage.output, "VSS"),
         "pmos": _regions(placement.pmos.gaps, stage.output, "VDD"),
     }
-    link = _link_gap(plans, groups, len(gates), stage.output)
-    trunks = (_assign_tracks(plans["nmos"], "nmos", stage.output, "VSS", rows.nmos_tracks, link)
-              + _assign_tracks(plans["pmos"], "pmos", stage.output, "VDD", rows.pmos_tracks, link))
-
     return {
         "cell": name,
         "kind": "gate",
@@ -148,13 +116,17 @@ def build(name, stage, rules=None, rules_path=None):
         "gates": gates,
         "groups": groups,
         "gaps": [{"nmos": n, "pmos": p} for n, p in zip(plans["nmos"], plans["pmos"])],
-        "trunks": trunks,
-        "link": {"net": stage.output, "gap": link},
         "pins": [stage.output] + sorted(inputs) + ["VDD", "VSS"],
         "devices": [{"name": device.name, "kind": device.kind, "gate": device.gate,
                      "w_um": device.w_um, "finger_um": fingers[device.name], "fingers": fold}
                     for device in stage.devices],
     }
+
+
+def pad_middle(found):
+    boxes = [shape for shape in found["shapes"] if shape.layer == "metal1" and shape.pin
+             and shape.net not in ("VDD", "VSS")]
+    return round((boxes[0].y1 + boxes[0].y2) / 2, 4)
 
 
 def tap(name, width_sites=2):

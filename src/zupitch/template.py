@@ -19,9 +19,11 @@ ROW = {
     "site":          0.48,   # CoreSite width
     "rail_half":     0.22,   # Metal1 rails 0.44 tall, centred on the row edges
     "tie_reach":     0.15,   # the kit's rail ties reach this far into a cell
-    "side":          0.30,   # Activ kept this far from a cell side
+    "side":          0.30,   # tie Activ of the tap kept this far from a cell side
+    "gate_side":     0.16,   # gate Activ kept this far from a cell side, as in the kit's cells
+    "nmos_strip":    0.74,   # pull-down strip of the kit's x1 cells
+    "pmos_strip":    1.12,   # pull-up strip of the kit's x1 cells
     "nwell_y":       1.75,   # NWell lower edge
-    "track":         0.48,   # Metal1 horizontal track pitch
     "tap_inset":     0.20,   # tie contacts this far inside the rail line
     "tap_psd_inset": 0.21,   # ptap pSD inset from the sides above the rail band
 }
@@ -77,14 +79,6 @@ class Rows:
     nmos_top_max: float
     pmos_bottom_min: float
     pmos_top: float
-    pad_y: float
-    pad_width: float
-    pad_height: float
-    nmos_strap_top: float
-    pmos_strap_bottom: float
-    strap_width: float
-    nmos_tracks: list
-    pmos_tracks: list
     psd_bottom: float
     psd_top: float
     nwell_bottom: float
@@ -103,7 +97,6 @@ class Rows:
 def rows(rules):
     """Every y of a gate slice, from the row interface and the rule values."""
     height = ROW["height"]
-    gate_pitch = rules["Gat_a"] + 2 * rules["Cnt_f"] + rules["Cnt_a"]
 
     # Gates clear of the rail ties and their pSD, pull-up gates enclosed by pSD
     psd_band = ROW["tie_reach"] + rules["pSD_c1"]
@@ -115,46 +108,21 @@ def rows(rules):
                              height - ROW["tie_reach"] - rules["Gat_d"] - rules["Gat_c"],
                              psd_top - rules["pSD_i"]))
 
-    # Gate pads on a Metal1 track between the strips
-    pad_y = 3 * ROW["track"]
-    pad_width = snap_down(gate_pitch - rules["M1_b"])
-    pad_height = snap_up(max(rules["Cnt_a"] + 2 * rules["M1_c1"], rules["M1_d"] / pad_width), 0.01)
-    nmos_strap_top = snap_down(pad_y - pad_height / 2 - rules["M1_b"])
-    pmos_strap_bottom = snap_up(pad_y + pad_height / 2 + rules["M1_b"])
-
-    strap_overhang = rules["Cnt_c"] - rules["M1_c1"]
-    nmos_top_max = min(nmos_strap_top + strap_overhang, ROW["nwell_y"] - rules["NW_d"])
-    pmos_bottom_min = max(pmos_strap_bottom - strap_overhang, ROW["nwell_y"] + rules["NW_c"])
-
-    # Metal2 tracks over the strips, innermost first
-    via_reach = rules["V1_a"] / 2 + rules["V1_c1"]
-    pitch = rules["Mn_a"] + rules["Mn_b"]
-    nmos_low = ROW["rail_half"] + rules["M1_b"] + via_reach
-    pmos_high = height - ROW["rail_half"] - rules["M1_b"] - via_reach
-    nmos_tracks, y = [], nmos_strap_top - via_reach
-    while y >= nmos_low - 1e-9:
-        nmos_tracks.append(snap(y))
-        y -= pitch
-    pmos_tracks, y = [], pmos_strap_bottom + via_reach
-    while y <= pmos_high + 1e-9:
-        pmos_tracks.append(snap(y))
-        y += pitch
+    # Strips of the kit's height, clear of the well edge
+    nmos_top_max = snap(nmos_bottom + ROW["nmos_strip"])
+    pmos_bottom_min = snap(pmos_top - ROW["pmos_strip"])
+    if nmos_top_max > ROW["nwell_y"] - rules["NW_d"] + 1e-9:
+        raise InputError(f"rule file: a {ROW['nmos_strip']} um pull-down strip reaches the well")
+    if pmos_bottom_min < ROW["nwell_y"] + rules["NW_c"] - 1e-9:
+        raise InputError(f"rule file: a {ROW['pmos_strip']} um pull-up strip leaves the well")
 
     return Rows(
         height=height,
         rail_half=ROW["rail_half"],
         nmos_bottom=nmos_bottom,
-        nmos_top_max=snap_down(nmos_top_max),
-        pmos_bottom_min=snap_up(pmos_bottom_min),
+        nmos_top_max=nmos_top_max,
+        pmos_bottom_min=pmos_bottom_min,
         pmos_top=pmos_top,
-        pad_y=pad_y,
-        pad_width=pad_width,
-        pad_height=pad_height,
-        nmos_strap_top=nmos_strap_top,
-        pmos_strap_bottom=pmos_strap_bottom,
-        strap_width=snap_up(rules["V1_a"] + 2 * rules["V1_c"]),
-        nmos_tracks=nmos_tracks,
-        pmos_tracks=pmos_tracks,
         psd_bottom=snap(ROW["nwell_y"] + rules["NW_c"] - rules["pSD_i"]),
         psd_top=snap(psd_top),
         nwell_bottom=ROW["nwell_y"],
