@@ -13,8 +13,9 @@ BUILD    = build/cells
 CORNERS  = tt ss
 
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup cells lib views demo test pytest worked signoff sweep compare clean
+.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -82,7 +83,22 @@ signoff: lib
 	  cat build/signoff.txt; \
 	  echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: pytest signoff
+# The router's pin access at every phase of sites and Metal2 tracks, gates unfolded and folded
+PINACCESS = 20k 4k
+pinaccess: cells
+	@start=$$(date +%s); \
+	  for rstar in $(PINACCESS); do \
+	    for gate in $(GATES); do \
+	      $(ZUPITCH) cell $$gate --rstar $$rstar -o build/pinaccess/$$rstar > /dev/null || exit 1; \
+	    done; \
+	    extra=""; [ $$rstar = $(firstword $(PINACCESS)) ] && extra="$(foreach cell,$(CELLS),$(BUILD)/$(cell))"; \
+	    PYTHONPATH=src $(PYTHON) -m zupitch.pinaccess $(foreach gate,$(GATES),build/pinaccess/$$rstar/$(gate)) \
+	      $$extra --out build/pinaccess/$$rstar.run > build/pinaccess/$$rstar.txt 2>&1; status=$$?; \
+	    cat build/pinaccess/$$rstar.txt; [ $$status -eq 0 ] || exit 1; \
+	  done; \
+	  echo "time pinaccess: $$(( $$(date +%s) - start )) s"
+
+test: pytest pinaccess signoff
 	@echo "signoff/pending:"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.txt

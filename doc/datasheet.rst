@@ -12,13 +12,16 @@ tech/calib/CORNER.toml. This release holds one gate, zu_rmux_x1, and the tap and
 2. Slice template
 =================
 
-Every gate slice is drawn by klayout/zu_slice.rb from the stick that ``zupitch cell`` writes. The
-template places the pull-down strip above the ground rail, the pull-up strip below the supply rail and
-one row of gate pads between them, centred on a Metal1 track. Signal nets that join several diffusion
-regions run on Metal2 over the strips, and one Metal2 link joins the output of both strips. A device
-wider than its strip is folded into equal fingers, which are drawn side by side and share one pad.
+2.1 Layout
+----------
 
-The limits of the template are given below for the kit's rule values.
+Every gate slice is drawn from the stick that ``zupitch cell`` writes, and the stick holds every shape
+of the slice. The pull-down strip lies above the ground rail, the pull-up strip below the supply rail,
+and one row of gate pads lies between them. A slice uses poly and Metal1 only, so every Metal2 track
+over it stays free for the router and for the array's vertical lines. ``make cells`` and ``make sweep``
+scan every built slice for shapes on Metal2 and above with ``python -m zupitch.scan``.
+
+The heights of the template are given below for the kit's rule values.
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +29,79 @@ The limits of the template are given below for the kit's rule values.
    * - Item
      - Value
    * - Pull-down strip
-     - 0.48 to 1.14 um, so the widest unfolded nMOS finger is 0.66 um
+     - 0.48 to 1.22 um, so the widest unfolded nMOS finger is 0.74 um
    * - Pull-up strip
-     - 2.06 to 3.30 um, so the widest unfolded pMOS finger is 1.24 um
-   * - Gate pad row
-     - centred on y = 1.44 um
-   * - Metal2 tracks
-     - two over the pull-down strip and four over the pull-up strip
+     - 2.18 to 3.30 um, so the widest unfolded pMOS finger is 1.12 um
+   * - Bus levels of the pull-down strip
+     - outer 0.44 to 0.60 um, inner 1.06 to 1.22 um
+   * - Bus levels of the pull-up strip
+     - inner 2.18 to 2.34 um, outer 3.18 to 3.34 um
+   * - Gate pads
+     - 1.40 to 2.00 um, 0.30 to 0.50 um wide
+   * - Output crossing
+     - 1.06 to 2.34 um, 0.26 um wide
    * - NWell lower edge
      - 1.75 um
    * - Activ to a cell side
-     - 0.30 um or more
+     - 0.16 um in gate slices and 0.30 um in zu_end
+   * - Metal1 and poly to a cell side
+     - 0.09 um, half their spacing, the rails aside
 
-A device takes at most 8 fingers, so the nMOS strip holds at most 5.28 um and the pMOS strip 9.92 um
-of one device. That is twice the fold of 4 that the strongest drive of the sweep below needs, and it
-keeps the folded gate order and the drawing bounded. ``zupitch cell`` refuses a wider device with exit 2
-before any drawing, and ``zupitch size`` refuses a device above 10 um, which 8 fingers of the pull-up
-strip hold.
+2.2 Metal1 routing
+------------------
 
-The generator's gates inv, nand2, nor2, aoi21, aoi22, oai21 and oai22 were drawn at R* of 2, 3, 4, 10,
-20 and 40 kOhm, which folds them into one to four fingers. They passed the sign-off items drc, lvs, lef,
-pex and abutment at every R* in the run of ``make sweep`` on commit 295b717. Only zu_rmux_x1 and
-zu_end are library cells of this release.
+Each diffusion region on the supply side of a strip is strapped to its rail. The output regions of a
+strip are joined on the inner bus level, and one or two Metal1 bars cross the pad row to join the
+output of both strips. These bars are the output pin. A net that joins several regions inside one strip
+runs between each pair of its regions on the inner or the outer level. It takes the outer level over a
+rail strap and the inner level over the output. The contacts of a region that a bus of another net
+passes over are kept clear of that bus. Fingers too narrow for that are shifted away from their rail,
+and where that is not enough the inner bus is moved out of its strip into the pad row, whose pads then
+become 0.16 um shorter.
+
+Each input has one pad on a poly head between its own gates and the next gates of other inputs. Pads
+grow into the free room of the pad row, up to 0.50 um wide. Where an output bar does not fit between
+two pads, the gap between their gates is widened in steps of 0.01 um. A device wider than its strip is
+folded into equal fingers, which are drawn side by side and share one pad.
+
+The gate order is ranked by diffusion breaks, then output drains, then output regions. The best order
+of this ranking that routes on Metal1 is drawn, and the schematic follows its series orders. Among the
+routes of one order, the one with the fewest sites is kept, then the one with the fewest crossings and
+the least widening. A self-check of the router holds every Metal1 and poly shape of another net at the
+layer's spacing and keeps them off the cell sides.
+
+A device takes at most 8 fingers, so the nMOS strip holds at most 5.92 um and the pMOS strip 8.96 um
+of one device. ``zupitch cell`` refuses a wider device with exit 2 before any drawing, and ``zupitch
+size`` refuses a device above 10 um.
+
+2.3 Pins and pin access
+-----------------------
+
+Every pin is a Metal1 shape inside the cell. The smallest signal pin of every slice is held to the
+smallest signal pin of the kit's cells of the same width, or of the nearest narrower width where the kit
+has none. ``make pinaccess`` places every library cell and every gate of the generator at each of the
+7 phases where the 0.48 um sites meet the 0.42 um Metal2 tracks, in the orientations N, FS, FN and S,
+alone and between kit cells, and runs OpenROAD's pin access on them. The gates are drawn unfolded at
+R* = 20 kOhm and folded at 4 kOhm. In the run of ``make pinaccess`` on commit ec58d07 with the Makefile
+target of this release, every pin of every cell had at least 3 access points at every phase and
+orientation, which is the least count that the router looks for.
+
+2.4 Widths against the kit
+--------------------------
+
+The generator's gates inv, nand2, nor2, aoi21, aoi22, oai21 and oai22 were drawn at R* of 2, 3, 4, 6,
+10, 20 and 40 kOhm by ``make sweep`` on commit ec58d07, which folds them into one to five fingers. Every
+slice of that run passed the sign-off items drc, lvs, lef, pex and abutment, and the scan found no shape
+above Metal1. The tables below are doc/widths.rst, which ``python -m zupitch.widths`` wrote in that run.
+Only zu_rmux_x1 and zu_end are library cells of this release.
+
+Every unfolded gate is as wide as the kit's cell of the same function. A gate of f fingers is held to
+the kit's cell of drive f where the kit has one. The aoi21 folded in two is one site wider than
+sg13g2_a21oi_2, because every order of its two-finger devices breaks the pull-down diffusion once. The
+kit's cell avoids the break by splitting A2 around A1 and joining the two pads on Metal1, which the
+single pad row does not draw. This is a listed miss of the unit tests and a row of signoff/pending.
+
+.. include:: widths.rst
 
 3. zu_rmux_x1
 =============
@@ -102,7 +156,7 @@ R0p(2) of section 6.
      - 0.91 um
      - 9.99 kOhm
 
-Both widths fit their strips unfolded, so the cell is 7 sites wide.
+Both widths fit their strips unfolded, so the cell is 6 sites wide.
 
 3.4 Worst paths
 ---------------
@@ -114,8 +168,7 @@ resistance is t_pd/(ln 2 · 100 fF). The prediction is the worst path of the dra
 the same corner. The sign-off holds the ratio of the two within 0.90 to 1.10 at both corners in the
 spec rows zu_rmux_x1_pull_down and zu_rmux_x1_pull_up.
 
-The table below gives the figures of ``make compare`` on commit fa57ddf. The ratios equal the spec
-figures of the sign-off run of ``bash .ci/run`` on a clean clone of the same commit.
+The table below gives the figures of ``make compare`` on commit ec58d07.
 
 .. list-table::
    :header-rows: 1
@@ -127,24 +180,24 @@ figures of the sign-off run of ``bash .ci/run`` on a clean clone of the same com
      - Ratio
    * - tt
      - pull-down
-     - 10.57 kOhm
+     - 10.63 kOhm
      - 9.95 kOhm
-     - 1.062
+     - 1.068
    * - tt
      - pull-up
-     - 10.84 kOhm
+     - 10.89 kOhm
      - 9.99 kOhm
-     - 1.085
+     - 1.090
    * - ss
      - pull-down
-     - 17.77 kOhm
+     - 17.88 kOhm
      - 17.08 kOhm
-     - 1.040
+     - 1.047
    * - ss
      - pull-up
-     - 17.03 kOhm
+     - 17.11 kOhm
      - 16.30 kOhm
-     - 1.045
+     - 1.050
 
 The slowest input of both networks is B2, whose device lies next to the rail, so the inner node of its
 stack is charged as well. The schematic of the cell pulls up through 1.102 of its prediction at tt,
@@ -195,12 +248,11 @@ function. The kit's widths are read from its extracted netlist.
      - 0.74 um
      - 1.12 um
 
-zu_rmux_x1 is one site wider than the kit cell although its devices are narrower. The slice template of
-section 2 sets this width, and the template at the kit's density is an open row of signoff/pending.
+zu_rmux_x1 is as wide as the kit cell, 6 sites, although its devices are narrower.
 
 Drive x1 is set for supply current, not to match the kit, so zu_rmux_x1 is the weaker cell. The table
 below gives the worst paths of both cells from the same bench and the same extraction, from ``make
-compare`` on commit fa57ddf, and the ratio of zu_rmux_x1 to the kit cell.
+compare`` on commit ec58d07, and the ratio of zu_rmux_x1 to the kit cell.
 
 .. list-table::
    :header-rows: 1
@@ -212,33 +264,32 @@ compare`` on commit fa57ddf, and the ratio of zu_rmux_x1 to the kit cell.
      - Ratio
    * - tt
      - pull-down
-     - 10.57 kOhm
+     - 10.63 kOhm
      - 6.47 kOhm
-     - 1.63
+     - 1.64
    * - tt
      - pull-up
-     - 10.84 kOhm
+     - 10.89 kOhm
      - 9.07 kOhm
-     - 1.19
+     - 1.20
    * - ss
      - pull-down
-     - 17.77 kOhm
+     - 17.88 kOhm
      - 10.70 kOhm
-     - 1.66
+     - 1.67
    * - ss
      - pull-up
-     - 17.03 kOhm
+     - 17.11 kOhm
      - 14.24 kOhm
      - 1.20
 
 The table below compares the timing and power views of both cells at the point of the Verilog path
 delays, an input slew of 0.0966 ns and a load of 0.0234 pF. Our figures are read from lib/zupitch_tt.lib
-and lib/zupitch_ss.lib of commit f355569, and the kit's from sg13g2_stdcell_typ_1p20V_25C and
+and lib/zupitch_ss.lib of commit ec58d07, and the kit's from sg13g2_stdcell_typ_1p20V_25C and
 sg13g2_stdcell_slow_1p08V_125C, by ``make compare`` on that commit. The delay and slew are the worst over
 every arc and both edges. The energy is the mean of the rise and fall tables over the inputs. The kit's
-leakage is the mean of its 16 input states and ours the mean of three. The area of zu_rmux_x1 is the
-figure zu_rmux_x1.area_um2 of the sign-off run of ``bash .ci/run`` on a clean clone of commit fa57ddf
-(report.json), and the kit's is the one of its Liberty.
+leakage is the mean of its 16 input states and ours the mean of three. The areas are those of both
+Liberty files.
 
 .. list-table::
    :header-rows: 1
@@ -249,24 +300,24 @@ figure zu_rmux_x1.area_um2 of the sign-off run of ``bash .ci/run`` on a clean cl
      - zu_rmux_x1 ss
      - sg13g2_a22oi_1 ss
    * - Area
-     - 12.701 um2
+     - 10.8864 um2
      - 10.8486 um2
-     - 12.701 um2
+     - 10.8864 um2
      - 10.8486 um2
    * - Capacitance of A1, A2, B1, B2
-     - 2.43, 2.29, 2.30, 2.18 fF
+     - 2.67, 2.88, 2.54, 2.40 fF
      - 3.10, 3.10, 3.04, 3.02 fF
-     - 2.34, 2.21, 2.22, 2.09 fF
+     - 2.59, 2.79, 2.45, 2.31 fF
      - 2.92, 2.88, 2.85, 2.86 fF
    * - Worst delay
-     - 243.0 ps
+     - 246.7 ps
      - 226.0 ps
-     - 386.1 ps
+     - 393.2 ps
      - 334.4 ps
    * - Worst slew
-     - 262.1 ps
+     - 264.5 ps
      - 232.9 ps
-     - 425.8 ps
+     - 431.7 ps
      - 357.2 ps
    * - Leakage
      - 61.8 pW
@@ -274,13 +325,13 @@ figure zu_rmux_x1.area_um2 of the sign-off run of ``bash .ci/run`` on a clean cl
      - 193.1 pW
      - 562.9 pW
    * - Energy per transition
-     - 2.96 fJ
+     - 3.23 fJ
      - 4.59 fJ
-     - 2.44 fJ
+     - 2.66 fJ
      - 3.75 fJ
 
-At this light load zu_rmux_x1 is 8% slower than the kit cell at tt and 15% at ss. Its inputs load the
-driving gate with 20 to 28% less capacitance, and each transition draws 35% less energy.
+At this light load zu_rmux_x1 is 9% slower than the kit cell at tt and 18% at ss. Its inputs load the
+driving gate with 7 to 20% less capacitance at tt, and each transition draws 29 to 30% less energy.
 
 6. Calibration
 ==============

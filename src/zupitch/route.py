@@ -7,7 +7,6 @@ import math
 from dataclasses import dataclass
 
 from zupitch import template
-from zupitch.errors import InputError
 
 EPS        = 1e-6
 GRID       = 0.005
@@ -321,7 +320,6 @@ class Levels:
         wide = rules["M1_e"]
         n_top = rows.nmos_top_max + lift_nmos
         p_bottom = rows.pmos_bottom_min - lift_pmos
-        self.lifted = bool(lift_nmos or lift_pmos)
         self.nmos = {"outer": (half + wide, half + wide + frame.wire),
                      "inner": (n_top - frame.wire, n_top)}
         self.pmos = {"outer": (height - half - wide - frame.wire, height - half - wide),

@@ -32,6 +32,7 @@ The tools below must be on the machine. They are not installed by pip.
 | ngspice 45 | the calibration, worst-path and characterisation benches |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the comparison of the Verilog models with the kit's |
 | Magic and Netgen | extraction and LVS inside the sign-off |
+| OpenROAD (`openroad`) with OpenROAD-flow-scripts | the pin-access run on the platform ihp-sg13g2 under $FLOW_HOME (default /opt/orfs/flow) |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
 
@@ -101,15 +102,26 @@ datasheet and the comparison with the kit's cells are in doc/.
 ## 5. Sign-off
 
 The configuration is signoff/zupitch.toml. It includes signoff/zupitch.limits.toml, a copy of the locked
-limits. `make test` runs the unit tests, builds the cells, extracts and characterises them (`make
-lib`) and runs `signoff run signoff/zupitch.toml` whole, then prints the open rows of signoff/pending and the verdict line. Faults planted by
+limits. `make test` runs the unit tests, builds the cells and scans them for shapes above Metal1 (`make
+cells`, with `python -m zupitch.scan`), runs the router's pin access on them (`make pinaccess`),
+extracts and characterises them (`make lib`) and runs `signoff run signoff/zupitch.toml` whole. It then
+prints the open rows of signoff/pending and the verdict line.
+
+`make pinaccess` draws every gate of the generator at R* = 20 kOhm, unfolded, and at 4 kOhm, folded.
+`python -m zupitch.pinaccess` places each of them and each library cell at the 7 phases where the 0.48
+um sites meet the 0.42 um Metal2 tracks, in the orientations N, FS, FN and S, alone and between kit
+cells, on the ORFS platform ihp-sg13g2 ($FLOW_HOME). It runs OpenROAD's `pin_access` with
+block/pin_access/pin_access.tcl and fails on any pin without an access point and on any error or warning
+in the log. Faults planted by
 tests/faults/*.patch are listed in the configuration and must each turn a passing item into a failing
 one. The spec rows run the project's worst-path bench (`python -m zupitch.worstpath`) on every library
 gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up path within 0.90 to 1.10
 of the path that R0(m) predicts for the drawn widths.
 
-Two targets are not part of CI. `make sweep` draws every gate of the generator at several R* and runs
-the drawn checks of signoff/sweep.toml on them. `make compare` runs the worst-path bench on zu_rmux_x1
+Two targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
+drawn checks of signoff/sweep.toml on them and scans them for shapes above Metal1. It then writes the
+table of their widths and smallest pins against the kit's cells to build/sweep/widths.rst with `python -m
+zupitch.widths`, and fails on a gate wider than its kit cell or with a smaller pin. `make compare` runs the worst-path bench on zu_rmux_x1
 and on the kit's sg13g2_a22oi_1, both extracted by `signoff extract`, at tt and ss, and writes the
 figures to build/compare. It then prints zu_rmux_x1 beside sg13g2_a22oi_1 from the committed Liberty
 files and the kit's of the same conditions.
@@ -120,8 +132,9 @@ The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, views, cells, calib, spice, worstpath, char, liberty, compare, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, views, cells, calib, spice, worstpath, char, liberty, compare, scan, widths, pinaccess, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
+| block/ | pin_access/pin_access.tcl, the OpenROAD script of the pin-access run |
 | benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser and zu_end's supply bench |
 | cells/ | recipes of the library cells, with their schematics and Verilog models |
 | lef/ | committed LEF abstracts, each naming its generator |
