@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------------------------
-# files.py: output folders checked before any work
+# files.py: output folders and logged tool runs
 # ----------------------------------------------------------------------------------------------
 
 import os
+import subprocess
 from pathlib import Path
 
-from zupitch.errors import InputError
+from zupitch.errors import InputError, ToolError
 
 
 def output_folder(out_dir):
@@ -22,3 +23,15 @@ def output_folder(out_dir):
     if not os.access(out_dir, os.W_OK | os.X_OK):
         raise InputError(f"output folder {out_dir}: not writable")
     return out_dir
+
+
+def run_logged(tool, command, cwd, env, log, timeout):
+    """Run a tool with its output in log. A time-out or a start that fails raises ToolError."""
+    with Path(log).open("w") as handle:
+        try:
+            return subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise ToolError(f"{tool} timed out after {timeout} s", log=log) from None
+        except OSError as exc:
+            raise ToolError(f"{tool} did not start: {exc.strerror}", log=log) from None

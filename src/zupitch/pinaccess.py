@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -415,14 +414,7 @@ def run(platform_files, lefs, def_path, out_dir, threads=THREADS, timeout=TIMEOU
                PA_LAYERS   = platform_files.layers,
                PA_ROUNDS   = str(rounds))
     command = [openroad, "-no_init", "-no_splash", "-exit", "-threads", str(threads), str(SCRIPT)]
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run(command, cwd=out_dir, env=env, stdin=subprocess.DEVNULL, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"openroad timed out after {timeout} s", log=log) from None
-        except OSError as exc:
-            raise ToolError(f"openroad did not start: {exc.strerror}", log=log) from None
+    result = files.run_logged("openroad", command, out_dir, env, log, timeout)
     if result.returncode != 0:
         raise ToolError(f"openroad exited with {result.returncode}: {_last_error(log)}", log=log)
     return log, report

@@ -60,7 +60,7 @@ class Frame:
 
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 4)
+    return template.snap(value, GRID)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -601,7 +601,8 @@ def _try(frame, levels, stick, cols, bar_slots):
         }
         shapes = _shapes(frame, levels, stick, cols, pads, bars, strips)
         if shapes is not None and not check(frame, shapes, cols.width):
-            return {"shapes": shapes, "pads": pads, "bars": bars, "strips": strips}
+            return {"shapes": shapes, "pads": pads, "bars": bars, "strips": strips,
+                    "pad_y": snap(sum(levels.pad) / 2)}
     return None
 
 

@@ -6,12 +6,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
+from zupitch import files
 from zupitch.template import pdk_root
 from zupitch.errors import InputError, ToolError
 
@@ -58,15 +58,7 @@ def run(sim, run_dir, deck_name, deck_text, log_name="ngspice.log"):
     deck.write_text(deck_text)
     shutil.copyfile(sim.init, run_dir / ".spiceinit")
 
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run([sim.ngspice, "-b", deck.name], cwd=run_dir, env=sim.env,
-                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"ngspice timed out after {TIMEOUT} s", log=log) from None
-        except OSError as exc:
-            raise ToolError(f"ngspice did not start: {exc.strerror}", log=log) from None
+    result = files.run_logged("ngspice", [sim.ngspice, "-b", deck.name], run_dir, sim.env, log, TIMEOUT)
     if result.returncode != 0:
         raise ToolError(f"ngspice exited with {result.returncode}", log=log)
     return log

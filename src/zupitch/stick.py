@@ -69,7 +69,7 @@ def build(name, stage, rules=None, rules_path=None):
     stage.placement = placement
     stage.pdn, stage.pun = placement.pdn, placement.pun
     cols, found, extra = routed
-    middle = pad_middle(found)
+    middle = found["pad_y"]
     labels = [{"net": group["input"], "x": x, "y": middle} for group, x in zip(plan["groups"], found["pads"])]
     labels.append({"net": stage.output, "x": found["bars"][0], "y": middle})
     plan.update({
@@ -121,12 +121,6 @@ def _plan(name, stage, placement, fold, fingers, rules, rules_path, rows):
                      "w_um": device.w_um, "finger_um": fingers[device.name], "fingers": fold}
                     for device in stage.devices],
     }
-
-
-def pad_middle(found):
-    boxes = [shape for shape in found["shapes"] if shape.layer == "metal1" and shape.pin
-             and shape.net not in ("VDD", "VSS")]
-    return round((boxes[0].y1 + boxes[0].y2) / 2, 4)
 
 
 def tap(name, width_sites=2):

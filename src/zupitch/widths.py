@@ -77,14 +77,17 @@ def _size_width(line):
     return width if width > 0 and height > 0 and math.isfinite(width + height) else None
 
 
-def read_lef(path):
-    """Widths of the MACRO and SITE blocks of a LEF file, None for a block without SIZE."""
-    path = Path(path)
+def _lef_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as exc:
         raise InputError(f"LEF {path}: {getattr(exc, 'strerror', None) or exc}") from None
 
+
+def read_lef(path):
+    """Widths of the MACRO and SITE blocks of a LEF file, None for a block without SIZE."""
+    path = Path(path)
+    text = _lef_text(path)
     lef = Lef(path, {}, {})
     kind = name = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -119,10 +122,7 @@ def read_lef(path):
 def pin_areas(path):
     """Metal1 area of every signal pin of every MACRO, summed over its rectangles."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise InputError(f"LEF {path}: {getattr(exc, 'strerror', None) or exc}") from None
+    text = _lef_text(path)
     macros = {}
     macro = pin = layer = None
     signal = True
