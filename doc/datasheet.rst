@@ -82,8 +82,8 @@ smallest signal pin of the kit's cells of the same width, or of the nearest narr
 has none. ``make pinaccess`` places every library cell and every gate of the generator at each of the
 7 phases where the 0.48 um sites meet the 0.42 um Metal2 tracks, in the orientations N, FS, FN and S,
 alone and between kit cells, and runs OpenROAD's pin access on them. The gates are drawn unfolded at
-R* = 20 kOhm and folded at 4 kOhm. In the run of ``make pinaccess`` on commit ec58d07 with the Makefile
-target of this release, every pin of every cell had at least 3 access points at every phase and
+R* = 20 kOhm and folded at 4 kOhm. In the run of ``make pinaccess`` inside ``bash .ci/run`` on a clean
+clone of commit 204eb66, every pin of every cell had at least 3 access points at every phase and
 orientation, which is the least count that the router looks for.
 
 2.4 Widths against the kit
