@@ -2,6 +2,7 @@
 # stick.py: stick description of a single-stage gate slice
 # ----------------------------------------------------------------------------------------------
 
+import itertools
 import json
 import math
 from dataclasses import asdict
@@ -50,19 +51,14 @@ def build(name, stage, rules=None, rules_path=None):
     rows = template.rows(rules)
     fold = fold_count(stage, rows)
     fingers = finger_widths(stage, fold)
-    tried = 0
-    for placement in euler.candidates(stage.pdn, stage.pun, fold=fold):
+    routed, tried = None, 0
+    for placement in itertools.islice(euler.candidates(stage.pdn, stage.pun, fold=fold), CANDIDATE_LIMIT):
         tried += 1
-        plan = _plan(name, stage, placement, fold, fingers, rules, rules_path, rows)
+        plan = _plan(name, stage, placement, fold, fingers, rules_path, rows)
         routed = route.route(plan, rules, rows)
         if routed is not None:
             break
-        if tried == CANDIDATE_LIMIT:
-            placement = None
-            break
-    else:
-        placement = None
-    if placement is None:
+    if routed is None:
         raise InputError(f"cell {name}: no gate order of {tried} tried routes on Metal1")
 
     # The schematic follows the series orders of the routed placement
@@ -86,7 +82,7 @@ def build(name, stage, rules=None, rules_path=None):
     return plan
 
 
-def _plan(name, stage, placement, fold, fingers, rules, rules_path, rows):
+def _plan(name, stage, placement, fold, fingers, rules_path, rows):
     gates, groups = [], []
     for index, (name_n, name_p) in enumerate(zip(placement.nmos.devices, placement.pmos.devices)):
         gate = placement.pdn.gates[name_n]
