@@ -153,3 +153,34 @@ def test_sampled_search_tries_the_order_as_written(text):
     placement = euler.place(*_networks(text))
     assert not placement.exhaustive
     assert placement.breaks == 0
+
+
+# ----------------------------------------------------------------------------------------------
+# Ranked placements
+# ----------------------------------------------------------------------------------------------
+
+def _key(placement):
+    return (placement.breaks, len(placement.pdn.output_devices()) + len(placement.pun.output_devices()),
+            placement.nmos.output_regions + placement.pmos.output_regions)
+
+
+@pytest.mark.parametrize("expression", ["!(A1*A2+B1*B2)", "!((A1+A2)*B1)"])
+@pytest.mark.parametrize("fold", [1, 2])
+def test_candidates_start_with_the_best_and_rise(expression, fold):
+    pdn, pun = _networks(expression)
+    found = list(euler.candidates(pdn, pun, fold=fold))
+    best = euler.place(pdn, pun, fold=fold)
+    assert found[0].leaves == best.leaves and found[0].nmos.gaps == best.nmos.gaps
+    keys = [_key(placement) for placement in found[1:]]
+    assert keys == sorted(keys)
+    assert _key(found[0]) <= keys[0]
+    shapes = {(euler._shape(p.pdn, p.nmos), euler._shape(p.pun, p.pmos)) for p in found}
+    assert len(shapes) == len(found)
+
+
+@pytest.mark.parametrize("limit, more", [(49152, True), (49151, False)])
+def test_candidates_beyond_the_pair_limit_give_the_best_only(limit, more):
+    pdn, pun = _networks("!(A1*A2+B1*B2)")
+    assert euler.candidate_pairs(pdn, pun) == 49152
+    found = list(itertools.islice(euler.candidates(pdn, pun, pairs_limit=limit), 2))
+    assert len(found) == (2 if more else 1)

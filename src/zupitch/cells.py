@@ -4,7 +4,6 @@
 
 import os
 import shutil
-import subprocess
 import tempfile
 import tomllib
 from pathlib import Path
@@ -55,11 +54,7 @@ def draw(stick_path, gds_path, log_path):
     if klayout is None:
         raise ToolError("klayout not found on PATH")
     command = [klayout, "-b", "-r", str(SLICE_MACRO), "-rd", f"stick={stick_path}", "-rd", f"gds={gds_path}"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ToolError("klayout timed out", log=log_path) from None
-    log_path.write_text(result.stdout + result.stderr)
+    result = files.run_logged("klayout", command, None, None, log_path, KLAYOUT_TIMEOUT)
     if result.returncode != 0 or not gds_path.exists():
         raise ToolError(f"klayout failed drawing {gds_path.name}", log=log_path)
 

@@ -303,7 +303,7 @@ def place(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED, evaluation_limit=EVALU
 # Ranked placements
 # ----------------------------------------------------------------------------------------------
 
-CANDIDATE_DEVICES = 6      # most devices whose every orientation is ranked
+CANDIDATE_PAIRS = 200_000    # most strip pairs ranked beyond the best placement
 
 
 def _orientations(network, names, fold):
@@ -315,32 +315,40 @@ def _orientations(network, names, fold):
     return [layout(network, names, starts, fold) for starts in itertools.product(*pairs)]
 
 
-def candidates(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED, evaluation_limit=EVALUATION_LIMIT):
+def candidate_pairs(pdn, pun):
+    """Strip pairs that the ranking would hold, counting two start nets for every device."""
+    count = len(devices(pdn.tree))
+    return (math.factorial(count) * series_order_count(pdn.tree) * series_order_count(pun.tree)
+            * 4 ** count)
+
+
+def candidates(pdn, pun, fold=1, limit=ORDER_LIMIT, seed=SEED, evaluation_limit=EVALUATION_LIMIT,
+               pairs_limit=CANDIDATE_PAIRS):
     """Placements from the best of `place` on, then every order, series order and orientation
-    of a small gate in rising breaks, output drains and output regions.
+    in rising breaks, output drains and output regions, where they are at most `pairs_limit`.
 
     Two candidates with the same nets in every gap of both strips are given once.
     """
     first = place(pdn, pun, fold, limit, seed, evaluation_limit)
     yield first
-    count = len(devices(pdn.tree))
-    if count > CANDIDATE_DEVICES or not first.exhaustive:
+    if not first.exhaustive or candidate_pairs(pdn, pun) > pairs_limit:
         return
     leaves = sorted(device.leaf for device in devices(pdn.tree))
     variants = []
     for network in (pdn, pun):
-        variants.append([build_network(network.kind, tree, network.output, network.rail)
-                         for tree in series_orders(network.tree)])
+        found = []
+        for tree in series_orders(network.tree):
+            built = build_network(network.kind, tree, network.output, network.rail)
+            by_leaf = {device.leaf: device.name for device in devices(built.tree)}
+            found.append((built, by_leaf, len(built.output_devices())))
+        variants.append(found)
+
     ranked = []
     for order in itertools.permutations(leaves):
-        for network_n in variants[0]:
-            names_n = [{d.leaf: d.name for d in devices(network_n.tree)}[leaf] for leaf in order]
-            strips_n = _orientations(network_n, names_n, fold)
-            drains_n = len(network_n.output_devices())
-            for network_p in variants[1]:
-                names_p = [{d.leaf: d.name for d in devices(network_p.tree)}[leaf] for leaf in order]
-                strips_p = _orientations(network_p, names_p, fold)
-                drains_p = len(network_p.output_devices())
+        strips = [[(network, _orientations(network, [by_leaf[leaf] for leaf in order], fold), drains)
+                   for network, by_leaf, drains in found] for found in variants]
+        for network_n, strips_n, drains_n in strips[0]:
+            for network_p, strips_p, drains_p in strips[1]:
                 for strip_n in strips_n:
                     for strip_p in strips_p:
                         key = (strip_n.breaks + strip_p.breaks, drains_n + drains_p,
