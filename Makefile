@@ -15,7 +15,8 @@ CORNERS  = tt ss
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare clean
+.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare block block-control \
+        block-report blocksim clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -98,7 +99,7 @@ pinaccess: cells
 	  done; \
 	  echo "time pinaccess: $$(( $$(date +%s) - start )) s"
 
-test: pytest pinaccess signoff
+test: pytest pinaccess blocksim signoff
 	@echo "signoff/pending:"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 	@tail -n 1 build/signoff.txt
@@ -133,6 +134,46 @@ compare: cells
 	  done; \
 	done
 	@PYTHONPATH=src $(PYTHON) -m zupitch.compare zu_rmux_x1 $(KIT_AOI22) --corners $$(echo $(CORNERS) | tr ' ' ',')
+
+# ----------------------------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------------------------
+
+BLOCK_CELLS   = zu_rmux_x1 zu_end
+BLOCK_CORES  ?= $(shell nproc)
+BLOCK_RESULTS = results/ihp-sg13g2/zu_glue/base
+BLOCK_FINAL   = 6_final.odb 6_final.gds 6_final.v
+
+# The flow from RTL to final GDS, in WORK with the cells CELLS and the bypass mux MUX
+define block_flow
+	@start=$$(date +%s); rm -rf $(1) && mkdir -p $(1); \
+	  spacing=$$(PYTHONPATH=src $(PYTHON) -m zupitch.template tap-spacing) || exit 1; \
+	  cd $(1) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(1) BLOCK_ROOT=$(CURDIR) \
+	    BLOCK_CELLS="$(2)" BLOCK_MUX=$(3) TAP_SPACING=$$spacing \
+	    NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1; status=$$?; \
+	  cd $(CURDIR); echo "time $(notdir $(1)): $$(( $$(date +%s) - start )) s" | tee $(1)/time.txt; \
+	  [ $$status -eq 0 ] || { tail -n 30 $(1)/flow.log; echo "flow failed, log $(1)/flow.log"; exit 1; }; \
+	  for file in $(BLOCK_FINAL); do cp $(1)/$(BLOCK_RESULTS)/$$file $(1)/$$file || exit 1; done; \
+	  echo "wrote $(1)/6_final.gds"; \
+	  PYTHONPATH=src $(PYTHON) -m zupitch.blockreport $(1) --rst $(1)/report.rst
+endef
+
+block: cells
+	$(call block_flow,build/block,$(BLOCK_CELLS),block/rtl/mux.v)
+
+# The same block with the kit's AOI22 as the bypass mux, outside CI
+block-control: cells
+	$(call block_flow,build/block-control,zu_end,block/control/mux.v)
+
+# Routing, area and cell figures of both runs for doc/block.rst
+block-report:
+	@PYTHONPATH=src $(PYTHON) -m zupitch.blockreport build/block build/block-control --rst doc/block_report.rst
+
+# The glue against a behavioural array, as RTL and as the routed netlist
+blocksim: block
+	@PYTHONPATH=src $(PYTHON) -m zupitch.blocksim rtl --out build/blocksim/rtl
+	@PYTHONPATH=src $(PYTHON) -m zupitch.blocksim netlist build/block/6_final.v --out build/blocksim/routed
 
 clean:
 	rm -rf build

@@ -185,7 +185,10 @@ part is built yet.
        by address 4 with data B writes B into word 3.
      - WDATA is registered on the same edge as the write address and enable, ahead of the hold
        latches. A block-level test writes different data in consecutive cycles and reads it back.
-     - Open. The block is not built; row plan:block:write_data_register on signoff/pending.
+     - ``python -m zupitch.blocksim`` on the RTL and on the routed netlist in ``make test``
+       (address 3 with A5 and then address 4 with 5A, and 4,000 cycles of random writes and reads
+       with new data in every cycle), and the fault wdata_register_dropped, whose patch removes
+       the register and which the RTL run catches.
    * - SR2
      - medium
      - The read tree does not fit the read slots at many word counts. With the stated rules,

@@ -129,3 +129,40 @@ def rows(rules):
         nwell_top=snap(height + ROW["tie_reach"] + rules["NW_e"]),
         nwell_side=rules["NW_e"],
     )
+
+
+# ----------------------------------------------------------------------------------------------
+# Tap spacing
+# ----------------------------------------------------------------------------------------------
+
+def tap_spacing(rules, end_sites):
+    """Largest gap between the tap slices of a row: twice the latch-up reach LU.a, less the tap
+    slice and one site beside it on each side."""
+    if end_sites < 1:
+        raise InputError(f"tap slice of {end_sites} sites")
+    return snap_down(2 * rules["LU_a"] - end_sites * ROW["site"] - 2 * ROW["site"])
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from zupitch.cells import recipe
+
+    parser = argparse.ArgumentParser(prog="python -m zupitch.template")
+    parser.add_argument("what", choices=["tap-spacing"])
+    parser.add_argument("--end", default="zu_end", help="tap slice with a recipe under cells/")
+    args = parser.parse_args(argv)
+    try:
+        sites = recipe(args.end).get("sites")
+        if not isinstance(sites, int):
+            raise InputError(f"cell {args.end}: recipe gives no whole number of sites")
+        print(f"{tap_spacing(load_rules(), sites):.2f}")
+    except InputError as exc:
+        print(f"python -m zupitch.template: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

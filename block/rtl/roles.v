@@ -1,0 +1,56 @@
+// ----------------------------------------------------------------------------------------------
+// roles.v: glue roles of the library's row cells
+// ----------------------------------------------------------------------------------------------
+
+// Kit cells stand in for zu_nand2_x1, zu_nor2_x1, zu_lat_x1 and zu_wcg_x1 until those are built.
+// Each role names its stand-in once, here.
+
+`timescale 1ns/1ps
+
+// ----------------------------------------------------------------------------------------------
+// 4 to 16 decoder
+// ----------------------------------------------------------------------------------------------
+
+// Two 2 to 4 predecoders of NAND2 give active-low pairs, and a NOR2 of one pair from each gives
+// the active-high word line.
+module zu_decode4 (
+  input  [3:0]  A,
+  output [15:0] Y
+);
+  wire [3:0] a_n = ~A;
+  wire [3:0] low_n;
+  wire [3:0] high_n;
+
+  genvar code, word;
+  generate
+    for (code = 0; code < 4; code = code + 1) begin : predecode
+      zu_nand2 low  (.A((code % 2) ? A[0] : a_n[0]), .B((code / 2) ? A[1] : a_n[1]), .Y(low_n[code]));
+      zu_nand2 high (.A((code % 2) ? A[2] : a_n[2]), .B((code / 2) ? A[3] : a_n[3]), .Y(high_n[code]));
+    end
+    for (word = 0; word < 16; word = word + 1) begin : decode
+      zu_nor2 gate (.A(low_n[word % 4]), .B(high_n[word / 4]), .Y(Y[word]));
+    end
+  endgenerate
+endmodule
+
+// ----------------------------------------------------------------------------------------------
+// Stand-ins
+// ----------------------------------------------------------------------------------------------
+
+module zu_nand2 (input A, input B, output Y);
+  sg13g2_nand2_1 stand_in (.A(A), .B(B), .Y(Y));
+endmodule
+
+module zu_nor2 (input A, input B, output Y);
+  sg13g2_nor2_1 stand_in (.A(A), .B(B), .Y(Y));
+endmodule
+
+// Transparent while CLK is low, so it holds through the high phase in which the array writes
+module zu_hold_latch (input CLK, input D, output Q);
+  sg13g2_dllrq_1 stand_in (.D(D), .GATE_N(CLK), .RESET_B(1'b1), .Q(Q));
+endmodule
+
+// Enable caught while CLK is low, then ANDed with CLK
+module zu_clock_gate (input CLK, input EN, output GCLK);
+  sg13g2_lgcp_1 stand_in (.CLK(CLK), .GATE(EN), .GCLK(GCLK));
+endmodule

@@ -1,0 +1,65 @@
+// ----------------------------------------------------------------------------------------------
+// blocksim_no_bypass.v: deliberate test bug, glue without the read bypass
+// ----------------------------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+module zu_glue (
+  input         CLK,
+  input         WE,
+  input  [3:0]  WADDR,
+  input  [7:0]  WDATA,
+  input  [3:0]  RADDR,
+  output [7:0]  RDATA,
+
+  output        ARRAY_CLK,
+  output [15:0] ARRAY_WE,
+  output [7:0]  ARRAY_WDATA,
+  output [15:0] ARRAY_RWL,
+  input  [7:0]  ARRAY_RDATA
+);
+
+  // ------------------------------------------------------------------------------------------
+  // Input registers
+  // ------------------------------------------------------------------------------------------
+
+  // WDATA is taken on the same edge as the write address, so the hold latches pass this cycle's
+  // data while CLK is low and the word written after the next edge gets its own data.
+  reg       write_enable;
+  reg [3:0] write_address;
+  reg [7:0] write_data;
+  reg [3:0] read_address;
+
+  always @(posedge CLK) begin
+    write_enable  <= WE;
+    write_address <= WADDR;
+    write_data    <= WDATA;
+    read_address  <= RADDR;
+  end
+
+  // ------------------------------------------------------------------------------------------
+  // Address decoders
+  // ------------------------------------------------------------------------------------------
+
+  zu_decode4 write_decoder (.A(write_address), .Y(ARRAY_WE));
+  zu_decode4 read_decoder  (.A(read_address),  .Y(ARRAY_RWL));
+
+  // ------------------------------------------------------------------------------------------
+  // Write clock and write data
+  // ------------------------------------------------------------------------------------------
+
+  zu_clock_gate write_clock_gate (.CLK(CLK), .EN(write_enable), .GCLK(ARRAY_CLK));
+
+  genvar index;
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : hold
+      zu_hold_latch latch (.CLK(CLK), .D(write_data[index]), .Q(ARRAY_WDATA[index]));
+    end
+  endgenerate
+
+  // ------------------------------------------------------------------------------------------
+  // Read data
+  // ------------------------------------------------------------------------------------------
+
+  assign RDATA = ARRAY_RDATA;
+
+endmodule

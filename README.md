@@ -3,8 +3,8 @@
 zupitch builds pitch-matched latch-array register files for the IHP SG13G2 process and the leaf
 cells that they are tiled from. Every static gate is sized for a set worst-case path resistance R*
 instead of minimum delay, so that the supply current peaks of the array stay low next to a receiver's
-LO chain. This release holds the sizing core, the single-stage gate generator and the first two
-library cells.
+LO chain. This release holds the sizing core, the single-stage gate generator, the first two
+library cells and the routed glue block that places them.
 
 ## 1. Set-up
 
@@ -30,9 +30,9 @@ The tools below must be on the machine. They are not installed by pip.
 | Python 3.11 with venv | the package, its tests and the console script `zupitch` |
 | KLayout 0.30 (`klayout`) | draws the slices with klayout/zu_slice.rb |
 | ngspice 45 | the calibration, worst-path and characterisation benches |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the comparison of the Verilog models with the kit's |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the comparison of the Verilog models with the kit's, and the block's simulation |
 | Magic and Netgen | extraction and LVS inside the sign-off |
-| OpenROAD (`openroad`) with OpenROAD-flow-scripts | the pin-access run on the platform ihp-sg13g2 under $FLOW_HOME (default /opt/orfs/flow) |
+| OpenROAD (`openroad`) and Yosys with OpenROAD-flow-scripts | the pin-access run and the routed block on the platform ihp-sg13g2 under $FLOW_HOME (default /opt/orfs/flow) |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
 
@@ -104,8 +104,19 @@ datasheet and the comparison with the kit's cells are in doc/.
 The configuration is signoff/zupitch.toml. It includes signoff/zupitch.limits.toml, a copy of the locked
 limits. `make test` runs the unit tests, builds the cells and scans them for shapes above Metal1 (`make
 cells`, with `python -m zupitch.scan`), runs the router's pin access on them (`make pinaccess`),
-extracts and characterises them (`make lib`) and runs `signoff run signoff/zupitch.toml` whole. It then
-prints the open rows of signoff/pending and the verdict line.
+builds the routed block and simulates it (`make blocksim`), extracts and characterises the cells (`make
+lib`) and runs `signoff run signoff/zupitch.toml` whole. It then prints the open rows of signoff/pending
+and the verdict line.
+
+`make block` takes the glue block zu_glue of block/ through OpenROAD-flow-scripts from RTL to its final
+GDS, with zu_rmux_x1 as the read-bypass mux and zu_end as the tap of every row. The final database,
+GDS and netlist are copied to build/block, where the sign-off's routed check reads them. `python -m
+zupitch.blockreport` then reads the run and fails on a violation left by the detailed router, on a row
+that does not start and end with zu_end, and on a gap between two zu_end of a row wider than the tap
+spacing. `make
+blocksim` runs `python -m zupitch.blocksim` on the glue's RTL and on the routed netlist, each against a
+behavioural array and a reference memory, with zero-delay cell models. The block is described in
+doc/block.rst.
 
 `make pinaccess` draws every gate of the generator at R* = 20 kOhm, unfolded, and at 4 kOhm, folded.
 `python -m zupitch.pinaccess` places each of them and each library cell at the 7 phases where the 0.48
@@ -118,7 +129,7 @@ one. The spec rows run the project's worst-path bench (`python -m zupitch.worstp
 gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up path within 0.90 to 1.10
 of the path that R0(m) predicts for the drawn widths.
 
-Two targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
+Three targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
 drawn checks of signoff/sweep.toml on them and scans them for shapes above Metal1. It then writes the
 table of their widths and smallest pins against the kit's cells to build/sweep/widths.rst with `python -m
 zupitch.widths`, and fails on a gate wider than its kit cell or with a smaller pin. `make compare` runs the worst-path bench on zu_rmux_x1
@@ -126,15 +137,19 @@ and on the kit's sg13g2_a22oi_1, both extracted by `signoff extract`, at tt and 
 figures to build/compare. It then prints zu_rmux_x1 beside sg13g2_a22oi_1 from the committed Liberty
 files and the kit's of the same conditions.
 
+`make block-control` runs the block's flow into build/block-control with the kit's sg13g2_a22oi_1 in
+place of zu_rmux_x1. `make block-report` then writes the routing, area and cell figures of both runs
+to doc/block_report.rst with `python -m zupitch.blockreport`.
+
 ## 6. Repository layout
 
 The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, views, cells, calib, spice, worstpath, char, liberty, compare, scan, widths, pinaccess, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, views, cells, calib, spice, worstpath, char, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
-| block/ | pin_access/pin_access.tcl, the OpenROAD script of the pin-access run |
+| block/ | the glue block: ORFS configuration, SDC, tap and supply-grid scripts, rtl/ the glue, control/ the control run's mux, sim/ the bench and array model, report.tcl, and pin_access/ the pin-access script |
 | benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser and zu_end's supply bench |
 | cells/ | recipes of the library cells, with their schematics and Verilog models |
 | lef/ | committed LEF abstracts, each naming its generator |
@@ -143,6 +158,6 @@ The tree is laid out as below.
 | tech/calib/ | committed calibration per corner |
 | signoff/ | configuration, locked limits copy and the pending list |
 | tests/ | pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ the fault patches |
-| doc/ | datasheet, design review table and CI budget |
+| doc/ | datasheet, block description, design review table and CI budget |
 
 GDS, SPEF, DEF, waveforms, logs and extraction output are not committed.
