@@ -172,8 +172,10 @@ block-report:
 
 # The glue against a behavioural array, as RTL and as the routed netlist
 blocksim: block
-	@PYTHONPATH=src $(PYTHON) -m zupitch.blocksim rtl --out build/blocksim/rtl
-	@PYTHONPATH=src $(PYTHON) -m zupitch.blocksim netlist build/block/6_final.v --out build/blocksim/routed
+	@start=$$(date +%s); \
+	  PYTHONPATH=src $(PYTHON) -m zupitch.blocksim rtl --out build/blocksim/rtl || exit 1; \
+	  PYTHONPATH=src $(PYTHON) -m zupitch.blocksim netlist build/block/6_final.v --out build/blocksim/routed || exit 1; \
+	  echo "time blocksim: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

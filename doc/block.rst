@@ -183,10 +183,12 @@ sg13g2_decap_8 although they hold devices, which would fail LVS.
 6.1 Sign-off
 ------------
 
-``signoff run signoff/zupitch.toml --only routed`` on the block of commit @RUNCOMMIT@ found no DRC
+``signoff run signoff/zupitch.toml --only routed`` on the block of commit b0aa787 found no DRC
 violation in the kit's KLayout deck, matched 1514 devices in LVS, and found zu_rmux_x1 and zu_end used
-as now drawn, with 783 instances in the block. The flow's timing report gives a worst setup slack of
-1.00 ns and a worst hold slack of 0.25 ns at the 5.0 ns period, on the typical corner.
+as now drawn, with 783 instances in the block. The sign-off does not judge the block's timing, antennas
+or density. The flow's timing report of the same run gives a worst setup slack of 1.00 ns and a worst
+hold slack of 0.25 ns at the 5.0 ns period on the typical corner, and its antenna check found no
+violation. Metal density and fill are not checked.
 
 6.2 Simulation
 --------------
@@ -196,7 +198,7 @@ Icarus, with the zero-delay models of the library's cells and of the kit's cells
 every word, then writes address 3 with A5 and address 4 with 5A on the next edge and reads both back, and
 then runs random writes and reads with new write data in every cycle, 4,000 cycles from seed 20261220.
 RDATA is compared with the reference 4.5 ns after each edge. The RTL and the routed netlist of the runs
-in section 6.3 both gave 4,000 reads with 2,006 writes and no mismatch. The fault wdata_register_dropped
+in section 6.3 both made 2,006 writes and a read in every cycle, with no mismatch. The fault wdata_register_dropped
 removes the write-data register, and the RTL run then mismatches on every read.
 
 The array model takes WE and WDATA 1 ps late, which stands for the hold time of the real array. The
@@ -209,10 +211,18 @@ judged by the flow's timing analysis, and this run judges the logic.
 6.3 Routing, area and cells
 ---------------------------
 
-The figures below come from ``make block`` and ``make block-control`` on 8 cores on commit @RUNCOMMIT@,
-read by ``python -m zupitch.blockreport build/block build/block-control``. The control run is the same
-block with the kit's sg13g2_a22oi_1 as the bypass mux. Both runs routed to no violation in six
-iterations, and their wire lengths differ by 2%.
+The figures below come from ``make block`` and ``make block-control`` on 8 cores on commit b0aa787,
+read by ``make block-report``. The control run is the same block with the kit's sg13g2_a22oi_1 as the
+bypass mux. Both runs routed to no violation in six iterations, and the block's wire is 2% longer than
+the control's.
+
+Iterations 1 and 2 of the block left more violations than those of the control run, and its detailed
+routing took longer. Detailed routing was run once more on the global route of each run, with a
+violation report after every iteration (``DETAILED_ROUTE_ARGS="-drc_report_iter_step 1 -verbose 1"``),
+and it gave the same counts. In iteration 2 of the block, 7 of the violations lay at one place, the left
+edge of one zu_rmux_x1, as a Metal2 short and spacing between its output net and WADDR[0]. The other
+violations of the block and every one of the control run lay at kit cells, and from iteration 3 on none
+lay at a zu_rmux_x1.
 
 The floorplan is sized for 40% of the synthesised netlist. The tie cells and the zu_end of the tap script
 are added after it, and the buffers of placement and of the clock tree after that, so the final
