@@ -84,6 +84,12 @@ The write data is registered on the same edge as the write address and enable. T
 therefore pass the data of the write that the array takes after the next edge, and a word written at
 one edge is never given the data of the following cycle.
 
+The hold latches open again when CLK falls, and the next write's data reaches ARRAY_WDATA one latch
+delay later. The selected word's latches close only when its word clock falls, after the write-clock
+gate, the CLK driver, the array's word clock gate and its word-line driver. Whether the word keeps its
+data is therefore a hold check of WDATA against the array's CLK. The block's SDC does not state it, and
+it is judged once the macro's Liberty is in the block.
+
 3.2 Read
 --------
 

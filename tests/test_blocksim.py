@@ -15,7 +15,6 @@ from zupitch import blocksim
 from zupitch.errors import ToolError
 
 ROOT   = Path(__file__).resolve().parents[1]
-CASES  = Path(__file__).with_name("cases")
 FAULTS = Path(__file__).with_name("faults")
 GLUE   = ROOT / "block" / "rtl" / "zu_glue.v"
 ROLES  = ROOT / "block" / "rtl" / "roles.v"
@@ -74,8 +73,22 @@ def test_relative_paths_pass(tmp_path, monkeypatch, capsys):
 # Failing runs
 # ----------------------------------------------------------------------------------------------
 
+def _patched_glue(folder, fault):
+    """A copy of the glue RTL with a planted fault of tests/faults applied."""
+    patch = shutil.which("patch")
+    assert patch, "patch not found on PATH"
+    copy = folder / "block" / "rtl" / GLUE.name
+    copy.parent.mkdir(parents=True)
+    shutil.copy(GLUE, copy)
+    text = (FAULTS / fault).read_text()
+    assert text.startswith("deliberate test bug")
+    subprocess.run([patch, "-p1", "--quiet"], cwd=folder, input=text, text=True, check=True, timeout=30)
+    return copy
+
+
 def test_missing_bypass_fails(tmp_path, capsys):
-    netlist = _netlist(tmp_path / "no_bypass.v", CASES / "blocksim_no_bypass.v")
+    glue = _patched_glue(tmp_path / "copy", "bypass_dropped.patch")
+    netlist = _netlist(tmp_path / "no_bypass.v", glue)
     assert blocksim.main(["netlist", str(netlist), "--out", str(tmp_path / "run"), "--cycles", str(SHORT)]) == 1
     printed = capsys.readouterr()
     assert re.search(r"mismatches [1-9]", printed.out)

@@ -36,3 +36,8 @@ def test_command_prints_the_spacing(capsys):
 def test_command_without_a_tap_recipe_fails(capsys, cell):
     assert template.main(["tap-spacing", "--end", cell]) == 2
     assert capsys.readouterr().err.startswith("python -m zupitch.template: cell")
+
+
+def test_command_with_an_unknown_figure_fails(capsys):
+    assert template.main(["tap-pitch"]) == 2
+    assert "invalid choice" in capsys.readouterr().err

@@ -2,7 +2,6 @@
 # blockreport.py: routing, time, cells and taps of block runs
 # ----------------------------------------------------------------------------------------------
 
-import argparse
 import json
 import math
 import os
@@ -12,9 +11,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zupitch import files, template
+from zupitch import files, rst, template
 from zupitch.cells import recipe
-from zupitch.errors import InputError, ToolError
+from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT      = Path(__file__).resolve().parents[2]
 SCRIPT    = ROOT / "block" / "report.tcl"
@@ -486,17 +485,8 @@ def text_block(run):
     return "\n".join(lines)
 
 
-def _list_table(title, head, body):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for line in (head, *body):
-        for index, cell in enumerate(line):
-            mark = "*" if index == 0 else " "
-            lines.append(f"   {mark} - {cell}".rstrip())
-    return lines
-
-
 def _section_text(sentence, title, head, body):
-    return [sentence, ""] + _list_table(title, head, body) + [""]
+    return [sentence, ""] + rst.list_table(title, head, body) + [""]
 
 
 def rst_report(runs):
@@ -574,26 +564,12 @@ def rst_report(runs):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def write_rst(path, text):
-    try:
-        Path(path).write_text(text)
-    except OSError as exc:
-        raise InputError(f"--rst {path}: {exc.strerror}") from None
-
-
 # ----------------------------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    """Argument errors leave as one line with exit code 2."""
-
-    def error(self, message):
-        raise InputError(message)
-
-
 def main(argv=None):
-    parser = _Parser(prog=GENERATOR)
+    parser = ArgumentParser(prog=GENERATOR)
     parser.add_argument("runs", nargs="+", metavar="RUN", help="run folder of make block, such as build/block")
     parser.add_argument("--rst", required=True, metavar="FILE", help="reStructuredText tables")
     try:
@@ -628,7 +604,7 @@ def main(argv=None):
 
     if len(runs) == len(args.runs):
         try:
-            write_rst(args.rst, rst_report(runs))
+            rst.write(args.rst, rst_report(runs))
         except InputError as exc:
             print(f"blockreport: {exc}", file=sys.stderr)
             return exc.exit_code

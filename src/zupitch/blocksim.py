@@ -2,7 +2,6 @@
 # blocksim.py: zero-delay simulation of the glue block
 # ----------------------------------------------------------------------------------------------
 
-import argparse
 import re
 import shutil
 import sys
@@ -10,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zupitch import files, template
-from zupitch.errors import InputError, ToolError
+from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT        = Path(__file__).resolve().parents[2]
 RTL         = [ROOT / "block" / "rtl" / name for name in ("zu_glue.v", "roles.v", "mux.v")]
@@ -166,20 +165,13 @@ def read_summary(text, cycles, seed):
 # Entry point
 # ----------------------------------------------------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    """Argument errors leave as one line with exit code 2, as other bad input does."""
-
-    def error(self, message):
-        raise InputError(message)
-
-
 def _arguments(argv):
-    common = _Parser(add_help=False)
+    common = ArgumentParser(add_help=False)
     common.add_argument("--out", required=True, help="folder for the compiled bench and the logs")
     common.add_argument("--cycles", type=int, default=CYCLES, help=f"at least {DIRECTED}")
     common.add_argument("--seed", type=int, default=SEED)
 
-    parser = _Parser(prog=GENERATOR)
+    parser = ArgumentParser(prog=GENERATOR)
     sources = parser.add_subparsers(dest="source", required=True, metavar="SOURCE")
     sources.add_parser("rtl", parents=[common], help="the glue's RTL")
     netlist = sources.add_parser("netlist", parents=[common], help="a netlist of the glue, such as 6_final.v")

@@ -2,6 +2,8 @@
 # errors.py: input and tool failures with their exit codes
 # ----------------------------------------------------------------------------------------------
 
+import argparse
+
 
 class InputError(Exception):
     """Bad input. The command prints one line naming the input and exits with 2."""
@@ -21,3 +23,10 @@ class ToolError(Exception):
     def __str__(self):
         text = super().__str__()
         return f"{text} (log: {self.log})" if self.log else text
+
+
+class ArgumentParser(argparse.ArgumentParser):
+    """Argument errors raise InputError, so they leave as one line with exit 2."""
+
+    def error(self, message):
+        raise InputError(message)

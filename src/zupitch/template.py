@@ -8,7 +8,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from zupitch.errors import InputError
+from zupitch.errors import ArgumentParser, InputError
 
 RULES_PATH = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
@@ -144,16 +144,15 @@ def tap_spacing(rules, end_sites):
 
 
 def main(argv=None):
-    import argparse
     import sys
 
     from zupitch.cells import recipe
 
-    parser = argparse.ArgumentParser(prog="python -m zupitch.template")
+    parser = ArgumentParser(prog="python -m zupitch.template")
     parser.add_argument("what", choices=["tap-spacing"])
     parser.add_argument("--end", default="zu_end", help="tap slice with a recipe under cells/")
-    args = parser.parse_args(argv)
     try:
+        args = parser.parse_args(argv)
         sites = recipe(args.end).get("sites")
         if not isinstance(sites, int):
             raise InputError(f"cell {args.end}: recipe gives no whole number of sites")
