@@ -191,8 +191,8 @@ sg13g2_decap_8 although they hold devices, which would fail LVS.
 
 ``signoff run signoff/zupitch.toml --only routed`` on the block of commit b0aa787 found no DRC
 violation in the kit's KLayout deck, matched 1514 devices in LVS, and found zu_rmux_x1 and zu_end used
-as now drawn, with 783 instances in the block. The sign-off does not judge the block's timing, antennas
-or density. The flow's timing report of the same run gives a worst setup slack of 1.00 ns and a worst
+as now drawn. The routed check passed in the same way in both CI runs of the CI budget, section 1.
+The sign-off does not judge the block's timing, antennas or density. The flow's timing report of the same run gives a worst setup slack of 1.00 ns and a worst
 hold slack of 0.25 ns at the 5.0 ns period on the typical corner, and its antenna check found no
 violation. Metal density and fill are not checked.
 
@@ -204,15 +204,16 @@ Icarus, with the zero-delay models of the library's cells and of the kit's cells
 every word, then writes address 3 with A5 and address 4 with 5A on the next edge and reads both back, and
 then runs random writes and reads with new write data in every cycle, 4,000 cycles from seed 20261220.
 RDATA is compared with the reference 4.5 ns after each edge. The RTL and the routed netlist of the runs
-in section 6.3 both made 2,006 writes and a read in every cycle, with no mismatch. The fault wdata_register_dropped
-removes the write-data register, and the RTL run then mismatches on every read.
+in section 6.3 both made 2,006 writes and a read in every cycle, with no mismatch. The fault
+wdata_register_dropped removes the write-data register, and the RTL run then mismatches on every read.
 
 The array model takes WE and WDATA 1 ps late, which stands for the hold time of the real array. The
 zero-delay run of the routed netlist also depends on the order in which the simulator takes the events
-of a clock edge. In the routed netlist the latches and the clock gate are two clock buffers from CLK and
-the registers three, so the latches close before the registers change, as they do in silicon. A clock
-tree with the registers ahead of the latches would fail this run with no fault in the design. Hold is
-judged by the flow's timing analysis, and this run judges the logic.
+of a clock edge. In the routed netlist the hold latches hang on the same leaves of the clock tree as
+the registers, so a latch takes the edge in the same step as the registers and closes before their new
+outputs reach it, as it does in silicon. A tree that put the latches several buffers behind the
+registers would fail this run with no fault in the design. Hold is judged by the flow's timing
+analysis, and this run judges the logic.
 
 6.3 Routing, area and cells
 ---------------------------
@@ -231,7 +232,7 @@ violations of the block and every one of the control run lay at kit cells, and f
 lay at a zu_rmux_x1.
 
 The floorplan is sized for 40% of the synthesised netlist. The tie cells and the zu_end of the tap script
-are added after it, and the buffers of placement and of the clock tree after that, so the final
-utilisation is 62%.
+are added after it, and the buffers of placement and of the clock tree after that, which gives the
+final utilisation in the table below.
 
 .. include:: block_report.rst

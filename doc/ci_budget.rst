@@ -6,12 +6,12 @@ zupitch CI budget
 =========
 
 Every bound of the CI run is kept as a count of runs times a measured time per run. The figures
-below come from two runs of ``bash .ci/run`` on clean clones of commit 204eb66, each with an empty
+below come from two runs of ``bash .ci/run`` on clean clones of commit a114753, each with an empty
 HOME and a copy of the locked limits beside it. The first run had the 8 cores of the development
 machine to itself. The second run was pinned to two of them with ``taskset -c 0,1``, which stands in
-for a 2-core machine, while the unit tests of the next commit ran on the other six. The Makefile prints
-the wall time of each step, ``zupitch char`` prints the time of each cell and corner, ``python -m
-zupitch.pinaccess`` prints the time of each run, and the sign-off prints the time of each group.
+for a 2-core machine, while short unit-test runs of the next commit used other cores. The Makefile
+prints the wall time of each step, ``zupitch char`` prints the time of each cell and corner, ``python
+-m zupitch.pinaccess`` prints the time of each run, and the sign-off prints the time of each group.
 
 2. Steps of the run
 ===================
@@ -27,39 +27,57 @@ The table below gives each step of ``make test`` with its run count and its wall
      - 2 cores
    * - Install (venv and pip)
      - 1
+     - 28 s
      - 27 s
-     - 31 s
-   * - Unit tests (645 cases)
+   * - Unit tests (768 cases)
      - 1
-     - 157 s
-     - 168 s
+     - 190 s
+     - 223 s
    * - Cell build and scan
      - 2 drawings
-     - 10 s
      - 9 s
+     - 11 s
    * - Pin access (``make pinaccess``)
      - 14 drawings, 2 OpenROAD runs
-     - 296 s
-     - 247 s
+     - 307 s
+     - 314 s
+   * - Routed block (``make block``)
+     - 1 flow from RTL to GDS
+     - 137 s
+     - 266 s
+   * - Block simulation (``make blocksim``)
+     - 2 Icarus runs of 4,000 cycles
+     - 2 s
+     - 2 s
    * - Extraction and characterisation (``make lib``)
      - 1,178 ngspice runs
-     - 72 s
-     - 197 s
+     - 77 s
+     - 302 s
    * - ``signoff run`` whole
      - 1
-     - 77 s
-     - 77 s
+     - 78 s
+     - 146 s
    * - Whole CI
      - 1
-     - 639 s
-     - 729 s
+     - 830 s
+     - 1,293 s
 
-The unit tests run on one core, except the calibration's pool of ngspice runs, so their time does not
-depend on the core count. The pin-access step draws the seven gates at two R* and runs OpenROAD with two
+The unit tests run on one core, except the calibration's pool of ngspice runs, so their time barely
+depends on the core count. The pin-access step draws the seven gates at two R* and runs OpenROAD with two
 threads on each placement, so it does not depend on the core count either. Its two OpenROAD runs took
-85 s and 140 s on 8 cores and 85 s and 101 s on 2 cores, and the rest of the step is the 14 drawings.
+109 s and 134 s on 8 cores and 105 s and 147 s on 2 cores, and the rest of the step is the 14 drawings.
 
-3. Characterisation
+3. Routed block
+===============
+
+``make block`` runs OpenROAD-flow-scripts with NUM_CORES set to the cores that the process may use,
+then reads the run with ``python -m zupitch.blockreport``. The block has 783 instances. Global and
+detailed routing take most of the time, and the detailed router's threads follow the core count, so
+the flow takes about twice as long on 2 cores as on 8. The detailed router gave the same violation
+counts in every iteration on 2 and on 8 cores. The block's time is measured again when the macro
+joins it in release step 7.
+
+4. Characterisation
 ===================
 
 ``zupitch char`` runs one ngspice deck per table point on a pool of as many workers as the process may
@@ -75,17 +93,17 @@ zu_end has no tables. The table below gives the time of each cell and corner.
      - 2 cores
    * - zu_rmux_x1 at tt
      - 589
-     - 34.1 s
-     - 103.3 s
+     - 37.2 s
+     - 152.1 s
    * - zu_rmux_x1 at ss
      - 589
-     - 34.5 s
-     - 91.0 s
+     - 36.1 s
+     - 145.6 s
 
-A run takes about 0.4 s of one core, so the 2-core time is about three times the 8-core time. Every
-further gate of four inputs adds about 70 s on 8 cores and 200 s on 2 cores for both corners.
+A run takes about 0.4 s of one core, so the 2-core time is about four times the 8-core time. Every
+further gate of four inputs adds about 75 s on 8 cores and 300 s on 2 cores for both corners.
 
-4. Sign-off groups
+5. Sign-off groups
 ==================
 
 The sign-off runs its groups in parallel. The table below gives the time of each group that took a
@@ -100,28 +118,32 @@ second or more.
      - 2 cores
    * - drc
      - 2 cells
-     - 16 s
-     - 22 s
+     - 14 s
+     - 42 s
    * - abutment
      - 1 row set
-     - 17 s
-     - 31 s
+     - 24 s
+     - 65 s
    * - logic
      - zu_rmux_x1 at tt and ss, and zu_end's bench
-     - 12 s
-     - 22 s
+     - 13 s
+     - 61 s
    * - arcs
      - 50 items, zu_rmux_x1 at tt and ss
-     - 13 s
-     - 28 s
+     - 14 s
+     - 67 s
    * - spec
      - 3 rows, the worst-path deck at each corner and zu_end's supply bench
-     - 16 s
-     - 22 s
+     - 21 s
+     - 61 s
+   * - routed
+     - DRC and LVS of the routed block, and the use of every row cell
+     - 23 s
+     - 74 s
    * - faults
-     - 5 planted faults
-     - 59 s
-     - 45 s
+     - 6 planted faults
+     - 53 s
+     - 71 s
    * - liberty
      - 25
      - 1 s
@@ -129,21 +151,22 @@ second or more.
    * - lvs
      - 4
      - 1 s
-     - 1 s
+     - 2 s
    * - pex
      - 2
      - 1 s
-     - 1 s
+     - 2 s
 
-Each planted fault rebuilds the cells (about 10 s) or runs two unit tests, and then runs the one check
-that must fail. The fault path_sum_ignored runs the worst-path deck at both corners.
+Each planted fault rebuilds the cells (about 10 s), runs two unit tests or runs the block's RTL
+simulation, and then runs the one check that must fail. The fault path_sum_ignored runs the worst-path
+deck at both corners.
 
-5. Against the plan's bounds
+6. Against the plan's bounds
 ============================
 
-The measured steps stand inside the plan's bounds. Install and unit tests take 184 s against
-5 minutes, the cell build takes 10 s against 3 minutes, the characterisation 72 s against 10 minutes
-and the whole sign-off 77 s against 25 minutes on 8 cores. The pin-access run has no bound of its own in
-the plan, and it takes about 5 minutes on either machine. The whole run takes 11 minutes on 8 cores and 12 minutes on 2,
-against 60 minutes. The ORFS block and the macro are not built yet, so their bounds of 6 and 3 minutes
-stay estimates until their releases measure them.
+The measured steps stand inside the plan's bounds on 8 cores. Install and unit tests take 218 s against
+5 minutes, the cell build takes 9 s against 3 minutes, the characterisation 77 s against 10 minutes,
+the ORFS block 137 s against 6 minutes and the whole sign-off 78 s against 25 minutes. The pin-access
+run has no bound of its own in the plan, and it takes about 5 minutes on either machine. The whole run
+takes 14 minutes on 8 cores and 22 minutes on 2, against 60 minutes. The macro is not built yet, so its
+bound of 3 minutes stays an estimate until its release measures it.

@@ -65,8 +65,10 @@ The findings below were raised against the plan before any design work.
      - The read tree's NAND2 and NOR2 were row cells that the block never placed.
      - The glue's address decoders use zu_nand2_x1 and zu_nor2_x1; the read-slot filler is part
        of the macro only.
-     - Open. The cells and the block are not built; rows plan:cell:zu_nand2_x1,
-       plan:cell:zu_nor2_x1 and plan:block:glue on signoff/pending.
+     - Partly covered. Both address decoders of the routed block are NAND2 predecoders and NOR2
+       word stages, with sg13g2_nand2_1 and sg13g2_nor2_1 standing in until the library cells
+       are built. Rows plan:cell:zu_nand2_x1, plan:cell:zu_nor2_x1, plan:block:stand_in_nand2
+       and plan:block:stand_in_nor2 on signoff/pending.
    * - DR7
      - high
      - Bitlines and wordlines ran edge to edge inside slices and shorted in mirrored rows.
@@ -91,7 +93,7 @@ The findings below were raised against the plan before any design work.
      - high
      - The CI budget held a 2-core machine inside 60 minutes only with a small parallel part.
      - Budgets are kept as run counts times measured run times for 8 and 2 cores.
-     - doc/ci_budget.rst, measured in the CI run of this release.
+     - The CI budget, measured in the CI runs of this release.
    * - DR11
      - high
      - Rn0 and Rp0 taken at 0.15 um do not scale as 1/W, so gates landed 40 to 50% above R*.
@@ -125,8 +127,9 @@ sizing by stack depth and gate slices at the kit's density.
        taken around the predicted worst path, which lies below R* only where a device is clamped.
      - zu_rmux_x1 is sized for 10 kOhm (cells/zu_rmux_x1/recipe.toml) and its pMOS is 0.91 um
        unfolded, because the measured R0p(2) is 1.031 Rp0 rather than the review's 1.176. The band
-       is the spec rows zu_rmux_x1_pull_down and zu_rmux_x1_pull_up. The strips of the current
-       template hold 0.66 and 1.24 um; row plan:template:density on signoff/pending.
+       is the spec rows zu_rmux_x1_pull_down and zu_rmux_x1_pull_up. The strips of the row
+       template (src/zupitch/template.py) hold 0.74 and 1.12 um, and every gate of ``make
+       sweep`` is drawn on them.
    * - DR13
      - high
      - The mindelay rival at a fixed stage effort of 4 sizes its last read NAND2 for 42 input loads
@@ -141,7 +144,10 @@ sizing by stack depth and gate slices at the kit's density.
        0.99 um wide, and a pin check on a 7-site grid fails a correct macro of another bit pitch.
      - Pins are no smaller than the kit's and are placed for pin access at every phase and flip,
        shown by a routed block. The tiling deck checks pins against the macro's own grid.
-     - Open. Rows plan:template:pin_access and plan:view:tiling_deck on signoff/pending.
+     - Partly covered. ``make pinaccess`` in CI places every gate and library cell at the 7
+       phases in four orientations and fails on a pin without an access point, and the detailed
+       router of the routed block completed pin access on its 728 pins with no error or warning
+       about them. The tiling deck is not built; row plan:view:tiling_deck on signoff/pending.
    * - DR15
      - medium
      - The plan said that an x1 cell is never weaker than the kit's x1. At 10 kOhm zu_rmux_x1 pulls
@@ -149,8 +155,8 @@ sizing by stack depth and gate slices at the kit's density.
        sg13g2_inv_1.
      - Drive x1 is set for supply current, and the datasheet gives each cell's path ratios against
        its kit counterpart.
-     - doc/datasheet.rst, section 5, from ``make compare`` on commit fa57ddf. zu_rmux_x1 pulls down
-       1.63 times and pulls up 1.19 times slower than sg13g2_a22oi_1 at tt.
+     - The cell datasheet, section 5, from ``make compare`` on commit ec58d07. zu_rmux_x1 pulls down
+       1.64 times and pulls up 1.20 times slower than sg13g2_a22oi_1 at tt.
    * - DR16
      - medium
      - Sized with the single-device R0, the first-form AOI22 pulled up 17.6% above R* after

@@ -115,8 +115,8 @@ zupitch.blockreport` then reads the run and fails on a violation left by the det
 that does not start and end with zu_end, and on a gap between two zu_end of a row wider than the tap
 spacing. `make
 blocksim` runs `python -m zupitch.blocksim` on the glue's RTL and on the routed netlist, each against a
-behavioural array and a reference memory, with zero-delay cell models. The block is described in
-doc/block.rst.
+behavioural array and a reference memory, with zero-delay cell models. The glue block document in doc/
+describes the block.
 
 `make pinaccess` draws every gate of the generator at R* = 20 kOhm, unfolded, and at 4 kOhm, folded.
 `python -m zupitch.pinaccess` places each of them and each library cell at the 7 phases where the 0.48
