@@ -12,7 +12,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zupitch import files, rst, template
-from zupitch.cells import recipe
 from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -419,10 +418,7 @@ def row_ends(database, end=END):
 def spacing():
     """The tap spacing in um for the sites of zu_end."""
     try:
-        sites = recipe(END).get("sites")
-        if not isinstance(sites, int) or isinstance(sites, bool):
-            raise InputError(f"cell {END}: recipe gives no whole number of sites")
-        return template.tap_spacing(template.load_rules(), sites)
+        return template.end_spacing(END)
     except InputError as exc:
         raise ToolError(f"tap spacing: {exc}") from None
 

@@ -143,20 +143,25 @@ def tap_spacing(rules, end_sites):
     return snap_down(2 * rules["LU_a"] - end_sites * ROW["site"] - 2 * ROW["site"])
 
 
+def end_spacing(end="zu_end"):
+    """The tap spacing for a tap slice with a recipe under cells/."""
+    from zupitch.cells import recipe
+
+    sites = recipe(end).get("sites")
+    if not isinstance(sites, int) or isinstance(sites, bool):
+        raise InputError(f"cell {end}: recipe gives no whole number of sites")
+    return tap_spacing(load_rules(), sites)
+
+
 def main(argv=None):
     import sys
-
-    from zupitch.cells import recipe
 
     parser = ArgumentParser(prog="python -m zupitch.template")
     parser.add_argument("what", choices=["tap-spacing"])
     parser.add_argument("--end", default="zu_end", help="tap slice with a recipe under cells/")
     try:
         args = parser.parse_args(argv)
-        sites = recipe(args.end).get("sites")
-        if not isinstance(sites, int):
-            raise InputError(f"cell {args.end}: recipe gives no whole number of sites")
-        print(f"{tap_spacing(load_rules(), sites):.2f}")
+        print(f"{end_spacing(args.end):.2f}")
     except InputError as exc:
         print(f"python -m zupitch.template: {exc}", file=sys.stderr)
         return 2
