@@ -6,7 +6,8 @@ VENV    ?= .venv
 PYTHON   = $(VENV)/bin/python
 STAMP    = $(VENV)/.installed
 ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
-CELLS    = zu_rmux_x1 zu_end
+CELLS    = zu_rmux_x1 zu_end zu_lat_x1
+CHAR     = zu_end zu_rmux_x1
 GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
 SWEEP    = 2k 3k 4k 6k 10k 20k 40k
 BUILD    = build/cells
@@ -15,8 +16,8 @@ CORNERS  = tt ss
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare block block-control \
-        block-report blocksim clean
+.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare latch-compare block \
+        block-control block-report blocksim clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -35,17 +36,22 @@ $(STAMP):
 # Cells and views
 # ----------------------------------------------------------------------------------------------
 
-cells: | $(STAMP)
+# A cell is drawn again only when its recipe, the generator or the calibration changed
+CELL_SOURCES = $(wildcard src/zupitch/*.py) klayout/zu_slice.rb $(wildcard tech/calib/*.toml)
+
+$(BUILD)/%/.drawn: cells/%/recipe.toml $(CELL_SOURCES) | $(STAMP)
 	@start=$$(date +%s); \
-	  for cell in $(CELLS); do $(ZUPITCH) cell $$cell -o $(BUILD) || exit 1; done; \
-	  PYTHONPATH=src $(PYTHON) -m zupitch.scan $(foreach cell,$(CELLS),$(BUILD)/$(cell)/$(cell).gds) || exit 1; \
-	  echo "time cells: $$(( $$(date +%s) - start )) s"
+	  $(ZUPITCH) cell $* -o $(BUILD) > /dev/null || exit 1; touch $@; \
+	  echo "time cell $*: $$(( $$(date +%s) - start )) s"
+
+cells: $(foreach cell,$(CELLS),$(BUILD)/$(cell)/.drawn)
+	@PYTHONPATH=src $(PYTHON) -m zupitch.scan $(foreach cell,$(CELLS),$(BUILD)/$(cell)/$(cell).gds)
 
 # Extraction by the sign-off, then tables at both corners
 lib: cells
 	@start=$$(date +%s); \
 	  signoff extract signoff/zupitch.toml $(CELLS) > build/extract.txt 2>&1 || { cat build/extract.txt; exit 1; }; \
-	  $(ZUPITCH) char build --corners $$(echo $(CORNERS) | tr ' ' ',') || exit 1; \
+	  $(ZUPITCH) char build --cells $$(echo $(CHAR) | tr ' ' ',') --corners $$(echo $(CORNERS) | tr ' ' ',') || exit 1; \
 	  echo "time lib: $$(( $$(date +%s) - start )) s"
 
 # Refresh the committed views from a fresh build
@@ -134,6 +140,25 @@ compare: cells
 	  done; \
 	done
 	@PYTHONPATH=src $(PYTHON) -m zupitch.compare zu_rmux_x1 $(KIT_AOI22) --corners $$(echo $(CORNERS) | tr ' ' ',')
+
+# zu_lat_x1 beside sg13g2_dlhq_1, both extracted by the sign-off, at tt and ss
+KIT_LATCH = sg13g2_dlhq_1
+latch-compare: cells
+	@mkdir -p build/latch-compare
+	@signoff extract signoff/zupitch.toml zu_lat_x1 $(KIT_LATCH) > build/latch-compare/extract.txt 2>&1 || \
+	  { cat build/latch-compare/extract.txt; exit 1; }
+	@for corner in $(CORNERS); do \
+	  for cell in zu_lat_x1 $(KIT_LATCH); do \
+	    out=build/latch-compare/$$cell.$$corner; \
+	    PYTHONPATH=src $(PYTHON) -m zupitch.latchstatic $$cell --netlist build/extracted/$$cell.spice \
+	      --corner $$corner > $$out.static.txt 2> /dev/null || { echo "latchstatic $$cell $$corner failed"; exit 1; }; \
+	    PYTHONPATH=src $(PYTHON) -m zupitch.latchtime write-pulse --cell $$cell \
+	      --netlist build/extracted/$$cell.spice --driver-netlist build/extracted/zu_lat_x1.spice \
+	      --corner $$corner --run-dir $$out.write > $$out.write.txt 2> /dev/null || \
+	      { echo "write pulse of $$cell $$corner failed, see $$out.write"; exit 1; }; \
+	    echo "$$cell $$corner: $$(cat $$out.static.txt $$out.write.txt | tr '\n' ' ')"; \
+	  done; \
+	done
 
 # ----------------------------------------------------------------------------------------------
 # Routed block

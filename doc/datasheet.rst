@@ -7,7 +7,8 @@ zupitch cell datasheet
 
 The library holds row cells on the kit's CoreSite, 3.78 um tall and a whole number of 0.48 um sites
 wide. Every gate is sized for a set worst-case path resistance R*, from the calibration of
-tech/calib/CORNER.toml. This release holds one gate, zu_rmux_x1, and the tap and end slice zu_end.
+tech/calib/CORNER.toml. This release holds one gate, zu_rmux_x1, the bit latch zu_lat_x1 and the tap
+and end slice zu_end. The bit latch has a datasheet of its own, the zu_lat_x1 datasheet.
 
 2. Slice template
 =================
@@ -102,6 +103,35 @@ kit's cell avoids the break by splitting A2 around A1 and joining the two pads o
 single pad row does not draw. This is a listed miss of the unit tests and a row of signoff/pending.
 
 .. include:: widths.rst
+
+2.5 Multi-stage slices
+----------------------
+
+A multi-stage cell is given in its recipe as a list of stages. A stage is a static gate at the cell's
+R*, a pass gate of two devices at W0 with its own gate net on each device, or a clocked inverter of four
+devices at W0 with its clocked devices next to its output. Device names follow the gate net (MN_WL,
+MP_WLB), and internal series nodes are named n1, n2 and p1, p2 in the order of the stages. The schematic
+is written from the stages' devices, never from the layout.
+
+Every order of the stages and every orientation of each stage is ranked by its diffusion breaks, and
+the static gate offers its best orders without a break. Neighbouring stages share a diffusion region
+where both strips end on the same net. A gate column whose nMOS and pMOS devices take different nets is
+split into two poly halves. Two split columns side by side whose nets cross, as the pass gate and the
+clocked devices of a latch do, are joined by a poly jog. The nMOS half of the left column climbs over
+the jog to the pMOS half of the right one, and the other net keeps two halves clear of the jog, joined
+later on Metal1 over it. A region gets a contact where its net reaches another region, a gate, a rail
+or a pin.
+
+A grid router then joins every net on Metal1 and poly, on centre lines 0.02 um apart with the centre
+lines of the contact columns and gates added. A poly contact is placed where its 0.30 um head keeps off
+Activ and off poly of other nets, and every wire meets a shape of its own net square on, so that no
+neck is drawn. Gaps narrower than the spacing between shapes of one net are filled. The rails are
+routed first. A pin net with no Metal1 of its own gets a pad on its poly before any wire is laid. The
+other nets are routed in turn, depth first over their orders, and each pin net takes its pin as soon
+as it is routed. A pin is a window of the net's Metal1, 0.26 um across and long enough for the kit's
+least pin area of a cell of the same width. The jog height, the pads and the order are tried in turn
+until a route passes the self-check, which runs KLayout's width and space checks on the merged Metal1
+and poly, looks for shorts between nets and keeps every shape off the cell sides.
 
 3. zu_rmux_x1
 =============

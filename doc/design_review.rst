@@ -6,8 +6,8 @@ zupitch design review table
 ========
 
 This table holds the findings of the design review of the plan (DR1 to DR11), the findings of the
-review of the second form of release step 1 (DR12 to DR16) and the cases of the second review of the
-plan (SR1 and SR2). Each row gives the failing case, its severity, the fix or the
+review of the second form of release step 1 (DR12 to DR16), the cases of the second review of the
+plan (SR1 and SR2) and the findings of the review of the plan's bit latch and periphery (DR17 to DR21). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row whose part is not built yet says so and
 stays open, with its row on signoff/pending.
 
@@ -204,3 +204,67 @@ part is built yet.
        are added where they exceed the word count. Arrays of 1 and 10 words run through tiling,
        DRC and LVS.
      - Open. The array is not built; row plan:array:read_tree_fit on signoff/pending.
+
+5. Findings of the review of the latch and periphery
+====================================================
+
+The findings below were raised against the plan's bit latch, its write path and the CI budget, and
+the plan was changed for each. The bit latch zu_lat_x1 of release step 4 is drawn, and its benches
+run under the sign-off. Its sequential characterisation, the word-line drivers and the macro are not
+built yet, so several rows stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR17
+     - high
+     - Hold latches enabled by NOR2(CLK, WLR) with WLB from a plain inverter. At ss WLB rises about
+       190 ps after WL falls, and the registered data moves 290 to 390 ps after CLK, so the pMOS of
+       each write gate passes the next data. The sign-off switches WL and WLB as one legal pair and
+       STA times WL only, so neither sees it.
+     - A zu_wld_x1 fed by the NOR2 drives WL and WLB of the hold latches. The spec row
+       skew_hold_ps gives the hold with WLB late by the skew limit, and its excess over the Liberty
+       hold becomes hold uncertainty in the block's SDC.
+     - Partly. skew_hold_ps runs under the sign-off at tt and ss on the extracted zu_lat_x1, with
+       WLB 80 ps late. The Liberty hold comes with the sequential characterisation, and zu_wld_x1
+       and the block's SDC with release steps 4 and 5 (rows plan:command:char-sequential,
+       plan:cell:zu_wld_x1 and plan:block:stand_in_lat).
+   * - DR18
+     - high
+     - WLR is a full-swing output of the macro that follows CLK, and the macro's Liberty had no arc
+       to it, so STA cannot time the opening of the hold latches.
+     - CLK to WLR rising and falling in the macro's Liberty from the same runs, and WLR in the
+       behavioural model.
+     - Open. The macro and its Liberty are not built (rows plan:view:macro and
+       plan:view:macro_liberty).
+   * - DR19
+     - medium
+     - The latch fault (feedback enabled while WL is high) need not fail write_pulse_ps or logic. At
+       ss the write still wins, and with WL low X floats for about 100 ns before it drifts, longer
+       than a logic vector.
+     - The fault must fail hold_snm_mv, which is near zero when the feedback is off while WL is low.
+     - The fault lat_feedback_swapped of signoff/zupitch.toml (tests/faults/lat_feedback_swapped.patch)
+       must fail spec:hold_snm_mv. tests/test_holdsnm.py runs the bench on the swapped schematic
+       tests/cases/zu_lat_x1_feedback_swapped.spice, which holds 0.012 VDD at tt.
+   * - DR20
+     - medium
+     - With the inverting latch, 12 words need 6 AOI22, 3 NAND2, 2 NOR2, 1 NAND2 and an output
+       inverter, 13 gates in 12 read slots. 5 and 10 words overflow too.
+     - The output inverter sits in the replica row's read slot. Where a tree still does not fit,
+       ``zupitch array`` adds a row of read slots, and the logic tests run 1, 2, 5, 8, 10, 12, 16 and
+       32 words.
+     - Open. The array is not built (row plan:array:read_tree_fit).
+   * - DR21
+     - medium
+     - A 2-core run takes about T + 3P, so 50 min with a parallel part under 15 min allows about
+       95 min on 2 cores against 60.
+     - The sum of T + 3P over the steps stays within 60 min, and the macro's run time is measured
+       against a 16 s ceiling before its grids are fixed.
+     - doc/ci_budget.rst gives T and P of every CI step and their sum. The macro's run time comes
+       with release step 6.

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -15,11 +16,18 @@ ROOT       = Path(__file__).resolve().parents[1]
 CASES      = Path(__file__).with_name("cases")
 KIT_MODELS = (Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
               / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v")
+KIT_UDPS   = KIT_MODELS.with_name("sg13g2_udp.v")
 TOP        = "icarus_bench"
 TIMEOUT    = 30
 
 VECTOR = re.compile(r"vector ([01]+) own ([01xz]) kit ([01xz])")
 COUNT  = re.compile(r"vectors (\d+)")
+
+# Latch sequences
+SEED        = 1
+STEPS       = 400
+STEP_LINE   = re.compile(r"step (\d+) d ([01]) wl ([01]) own ([01xz]) kit ([01xz])")
+STEP_COUNT  = re.compile(r"steps (\d+)")
 
 
 class Pair(NamedTuple):
@@ -33,6 +41,17 @@ PAIRS = [
     Pair("zu_rmux_x1", "sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2")),
 ]
 SWAPPED = Pair("icarus_aoi22_swapped", "sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2"))
+
+
+class LatchPair(NamedTuple):
+    cell: str
+    kit:  str
+
+
+# The own latch gives QN with WL and WLB, the kit's latch Q with GATE, so the bench compares QN
+# with the complement of Q
+LATCH         = LatchPair("zu_lat_x1", "sg13g2_dlhq_1")
+LATCH_SWAPPED = LatchPair("icarus_lat_swapped", "sg13g2_dlhq_1")
 
 
 class CompareError(Exception):
@@ -244,3 +263,186 @@ def test_differences_found_in_both_senses():
     lines[3]  = "vector 0011 own 0 kit 1"
     lines[12] = "vector 1100 own 1 kit 0"
     assert _differing(_parse(_printout(lines), PAIRS[0])) == ["0011", "1100"]
+
+
+# ----------------------------------------------------------------------------------------------
+# Latch against the kit's latch
+# ----------------------------------------------------------------------------------------------
+
+def _sequence(seed=SEED, count=STEPS):
+    """(D, WL) of every sample. Each step changes D or WL, never both, so that no edge races another."""
+    generator = random.Random(seed)
+    d, wl = 0, 0
+    steps = []
+    for _ in range(count):
+        if generator.random() < 0.5:
+            d ^= 1
+        else:
+            wl ^= 1
+        steps.append((d, wl))
+    return steps
+
+
+def _latch_bench(pair, steps):
+    lines = [f"    d = {d}; wl = {wl};\n"
+             f"    #1 $display(\"step {n} d {d} wl {wl} own %b kit %b\", own_out, ~kit_q);\n"
+             for n, (d, wl) in enumerate(steps)]
+    return f"""`timescale 1ns/1ps
+module {TOP};
+  reg  d, wl;
+  wire wlb = ~wl;
+  wire own_out, kit_q;
+
+  {pair.cell} own (.QN(own_out), .D(d), .WL(wl), .WLB(wlb));
+  {pair.kit} kit (.Q(kit_q), .D(d), .GATE(wl));
+
+  initial begin
+    // Open the latch in both senses with D low, so that every model holds a known value
+    d = 0; wl = 1;
+    #1 wl = 0;
+    #1
+{"".join(lines)}    $display("steps {len(steps)}");
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def _simulate_latch(model, pair, work, steps, kit_models=KIT_MODELS, kit_udps=KIT_UDPS):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not (iverilog and vvp):
+        raise CompareError("iverilog or vvp not found on PATH")
+    for path in (kit_models, kit_udps):
+        if not path.is_file():
+            raise CompareError(f"no kit models at {path}")
+
+    bench = work / f"{TOP}.v"
+    image = work / f"{TOP}.vvp"
+    bench.write_text(_latch_bench(pair, steps))
+
+    # The kit's latch is built on a primitive of its UDP file, read as a library as well
+    _run([iverilog, "-g2012", "-s", TOP, "-o", str(image), "-l", str(kit_models), "-l", str(kit_udps),
+          str(model), str(bench)], "compile", pair)
+    result = _run([vvp, "-n", str(image)], "run", pair)
+    return _parse_latch(result.stdout, pair, steps)
+
+
+def _parse_latch(text, pair, steps):
+    rows, total = [], None
+    for line in text.splitlines():
+        if match := STEP_LINE.fullmatch(line):
+            rows.append(match.groups())
+        elif match := STEP_COUNT.fullmatch(line):
+            total = int(match[1])
+        else:
+            raise CompareError(f"{pair.cell}: unparsed line {line!r}")
+
+    # Completeness
+    if total is None:
+        raise CompareError(f"{pair.cell}: no count line")
+    if len(rows) != len(steps):
+        raise CompareError(f"{pair.cell}: printed {len(rows)} of {len(steps)} steps")
+    if total != len(steps):
+        raise CompareError(f"{pair.cell}: count line gives {total} of {len(steps)} steps")
+    expected = [(str(n), str(d), str(wl)) for n, (d, wl) in enumerate(steps)]
+    if [row[:3] for row in rows] != expected:
+        raise CompareError(f"{pair.cell}: steps out of order, repeated or not the sequence")
+
+    # Known levels
+    for n, _, _, own, kit in rows:
+        if own not in "01" or kit not in "01":
+            raise CompareError(f"{pair.cell}: step {n} gives own {own} kit {kit}, not 0 or 1")
+    return [(int(n), own, kit) for n, _, _, own, kit in rows]
+
+
+def _differing_steps(rows):
+    return [n for n, own, kit in rows if own != kit]
+
+
+def _reference(steps, open_level):
+    """QN of a latch that is transparent while WL is at open_level, from the bench's opening."""
+    stored = 0
+    result = []
+    for d, wl in steps:
+        if wl == open_level:
+            stored = d
+        result.append(1 - stored)
+    return result
+
+
+def test_sequence_covers_every_latch_event():
+    steps = _sequence()
+    events, stored, previous = set(), 0, (0, 0)
+    for d, wl in steps:
+        if d != previous[0]:
+            events.add(f"D {'rises' if d else 'falls'} while {'open' if wl else 'closed'}")
+        elif wl:
+            events.add(f"opens onto {'other' if d != stored else 'the same'} data")
+        else:
+            events.add("closes")
+        if wl:
+            stored = d
+        previous = (d, wl)
+    assert events == {"D rises while open", "D falls while open", "D rises while closed", "D falls while closed",
+                      "opens onto other data", "opens onto the same data", "closes"}
+    assert _sequence() == steps and _sequence(SEED + 1) != steps
+
+
+def test_own_latch_matches_kit(tmp_path):
+    steps = _sequence()
+    rows = _simulate_latch(_own_model(LATCH), LATCH, tmp_path, steps)
+    assert _differing_steps(rows) == [], f"{LATCH.cell} differs from {LATCH.kit} at steps {_differing_steps(rows)}"
+    assert [int(own) for _, own, _ in rows] == _reference(steps, 1)
+
+
+def test_swapped_latch_differs_from_kit(tmp_path):
+    steps = _sequence()
+    expected = [n for n, (own, kit) in enumerate(zip(_reference(steps, 0), _reference(steps, 1))) if own != kit]
+    assert len(expected) > STEPS // 4
+    rows = _simulate_latch(CASES / "icarus_lat_swapped.v", LATCH_SWAPPED, tmp_path, steps)
+    assert _differing_steps(rows) == expected
+
+
+def test_missing_kit_primitives_fail(tmp_path):
+    with pytest.raises(CompareError, match="no kit models"):
+        _simulate_latch(_own_model(LATCH), LATCH, tmp_path, _sequence(), kit_udps=tmp_path / "none.v")
+
+
+def test_latch_without_kit_primitives_fails_to_compile(tmp_path):
+    empty = tmp_path / "empty_udp.v"
+    empty.write_text("")
+    with pytest.raises(CompareError, match="compile failed") as failure:
+        _simulate_latch(_own_model(LATCH), LATCH, tmp_path, _sequence(), kit_udps=empty)
+    assert "ihp_latch" in str(failure.value)
+
+
+LATCH_STEPS = [(1, 0), (1, 1), (0, 1), (0, 0)]
+LATCH_FULL  = ["step 0 d 1 wl 0 own 1 kit 1", "step 1 d 1 wl 1 own 0 kit 0", "step 2 d 0 wl 1 own 1 kit 1",
+               "step 3 d 0 wl 0 own 1 kit 1", "steps 4"]
+
+
+def test_full_latch_printout_parses():
+    assert [int(own) for _, own, _ in _parse_latch(_printout(LATCH_FULL), LATCH, LATCH_STEPS)] == \
+        _reference(LATCH_STEPS, 1) == [1, 0, 1, 1]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (LATCH_FULL[:3] + ["steps 3"],                                "printed 3 of 4"),
+    (LATCH_FULL[:4] + ["steps 5"],                                "count line gives 5"),
+    (LATCH_FULL[:4],                                              "no count line"),
+    (LATCH_FULL[:1] + LATCH_FULL[:1] + LATCH_FULL[2:],            "out of order"),
+    (["step 0 d 0 wl 0 own 0 kit 0"] + LATCH_FULL[1:],            "not the sequence"),
+    (["step 0 d 1 wl 0 own x kit 0"] + LATCH_FULL[1:],            "not 0 or 1"),
+    (LATCH_FULL[:3] + ["step 3 d 0 wl 0 own 1 kit z"] + LATCH_FULL[4:], "not 0 or 1"),
+    (LATCH_FULL[:2] + ["step 2 d 0 wl 1 own 1"] + LATCH_FULL[3:], "unparsed line"),
+], ids=["three", "count", "no_count", "repeated", "other_sequence", "x", "z", "garbled"])
+def test_bad_latch_printout_fails(lines, message):
+    with pytest.raises(CompareError, match=message):
+        _parse_latch(_printout(lines), LATCH, LATCH_STEPS)
+
+
+def test_latch_differences_found_in_both_senses():
+    lines = LATCH_FULL.copy()
+    lines[1] = "step 1 d 1 wl 1 own 1 kit 0"
+    lines[3] = "step 3 d 0 wl 0 own 0 kit 1"
+    assert _differing_steps(_parse_latch(_printout(lines), LATCH, LATCH_STEPS)) == [1, 3]

@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from zupitch import calib, files, logic, sizing, stick, views
+from zupitch import calib, files, logic, sizing, stages, stick, template, views, widths
 from zupitch.errors import InputError, ToolError
 from zupitch.units import parse_value
 
@@ -83,6 +83,8 @@ def build_cell(name, rstar=None, out_dir=Path("build/cells"), corner=None):
     try:
         if spec.get("tap"):
             _build_tap(name, spec, work)
+        elif "stage" in spec:
+            _build_stages(name, spec, rstar, corner, work)
         else:
             _build_gate(name, spec, rstar, corner, work)
 
@@ -105,10 +107,8 @@ def build_cell(name, rstar=None, out_dir=Path("build/cells"), corner=None):
     return sorted(target.iterdir())
 
 
-def _build_gate(name, spec, rstar, corner, work):
-    expression = GATES.get(spec["gate"])
-    if expression is None:
-        raise InputError(f"cell {name}: unknown gate {spec['gate']}")
+def _drive(name, spec, rstar, corner):
+    """R* and corner of a cell: the recipe's own where it sets them, else the arguments."""
     if "rstar" in spec:
         wanted = parse_value(spec["rstar"])
         if rstar is not None and abs(rstar - wanted) > 1e-6 * wanted:
@@ -121,6 +121,14 @@ def _build_gate(name, spec, rstar, corner, work):
     corner = corner or "tt"
     if rstar is None:
         raise InputError(f"cell {name}: give --rstar")
+    return rstar, corner
+
+
+def _build_gate(name, spec, rstar, corner, work):
+    expression = GATES.get(spec["gate"])
+    if expression is None:
+        raise InputError(f"cell {name}: unknown gate {spec['gate']}")
+    rstar, corner = _drive(name, spec, rstar, corner)
     table = calibration(corner)
     function, stages, _ = logic.core(expression)
     if stages != 1:
@@ -138,6 +146,32 @@ def _build_gate(name, spec, rstar, corner, work):
     (work / f"{name}.v").write_text(views.verilog(name, expression))
     directions = {pin: ("INPUT", "SIGNAL") for pin in pins}
     directions.update({"Y": ("OUTPUT", "SIGNAL"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")})
+    (work / f"{name}.lef").write_text(_lef(gds, name, pins, directions, work))
+
+
+def _build_stages(name, spec, rstar, corner, work):
+    rstar, corner = _drive(name, spec, rstar, corner)
+    outputs = spec.get("output")
+    outputs = [outputs] if isinstance(outputs, str) else outputs
+    if not outputs or not all(isinstance(net, str) for net in outputs):
+        raise InputError(f"cell {name}: recipe names no output")
+    cell_stages = stages.stages_of(name, spec, rstar, calibration(corner))
+    kit = widths.Kit(template.pdk_root() / widths.KIT_LEF)
+    plan = stages.build(name, cell_stages, outputs, kit.smallest_pin)
+    limit = spec.get("sites")
+    if limit is not None and plan["sites"] > limit:
+        raise InputError(f"cell {name}: drawn in {plan['sites']} sites, the recipe allows {limit}")
+
+    stick_path = stick.write(plan, work / f"{name}.stick.json")
+    gds = work / f"{name}.gds"
+    draw(stick_path, gds, work / f"{name}.klayout.log")
+
+    pins = plan["pins"]
+    (work / f"{name}.spice").write_text(views.stage_schematic(name, pins, plan["devices"]))
+    (work / f"{name}.v").write_text(views.stage_verilog(name, spec, pins))
+    directions = {pin: ("INPUT", "SIGNAL") for pin in pins}
+    directions.update({net: ("OUTPUT", "SIGNAL") for net in outputs})
+    directions.update({"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")})
     (work / f"{name}.lef").write_text(_lef(gds, name, pins, directions, work))
 
 

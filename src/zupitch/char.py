@@ -383,7 +383,11 @@ def run(folder, corners, names=None, workers=None):
     if not names:
         raise InputError(f"{cell_dir}: no cells to characterise")
     for name in names:
-        if not cells.recipe(name).get("tap"):
+        spec = cells.recipe(name)
+        if "stage" in spec:
+            raise InputError(f"cell {name}: a multi-stage cell; its sequential characterisation is not "
+                             "built yet, so leave it out of --cells")
+        if not spec.get("tap"):
             _netlist(folder, name)
 
     sim = spice.simulator()

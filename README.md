@@ -89,15 +89,19 @@ next to the output in the pull-up.
 
 ## 4. Library cells
 
-The library of this release holds the cells below. Both are row cells on CoreSite, 3.78 um tall.
+The library of this release holds the cells below. All are row cells on CoreSite, 3.78 um tall.
 
 | Cell | Function | Sizing |
 |------|----------|--------|
 | zu_rmux_x1 | Y = !(A1·A2 + B1·B2), the first level of the read tree | R* = 10 kOhm at tt (drive x1) |
+| zu_lat_x1 | bit latch, transparent while WL is high (WLB = !WL), QN = !D | inverter at R* = 10 kOhm, write gate and feedback at 0.30 um |
 | zu_end | tap and end slice, ntap1 to VDD and ptap1 to VSS | none |
 
-Their recipes are in cells/NAME/recipe.toml, and their LEF abstracts are committed in lef/. The
-datasheet and the comparison with the kit's cells are in doc/.
+Their recipes are in cells/NAME/recipe.toml, and their LEF abstracts are committed in lef/. A recipe
+of a multi-stage cell lists its stages (a static gate, a pass gate or a clocked inverter), and
+`zupitch cell` places them on shared diffusion and routes them on poly and Metal1. zu_lat_x1 has no
+Liberty yet, because its setup, hold and pulse width come with the sequential characterisation. The
+datasheets and the comparison with the kit's cells are in doc/.
 
 ## 5. Sign-off
 
@@ -127,7 +131,10 @@ in the log. Faults planted by
 tests/faults/*.patch are listed in the configuration and must each turn a passing item into a failing
 one. The spec rows run the project's worst-path bench (`python -m zupitch.worstpath`) on every library
 gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up path within 0.90 to 1.10
-of the path that R0(m) predicts for the drawn widths.
+of the path that R0(m) predicts for the drawn widths. The bit latch's rows run `python -m
+zupitch.holdsnm` (hold noise margin, also in 30 mismatch samples at tt), `python -m zupitch.disturb`
+(storage node while a row's eight write bitlines switch) and `python -m zupitch.latchtime` (write pulse
+and the hold with WLB late) on its extracted netlist.
 
 Three targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
 drawn checks of signoff/sweep.toml on them and scans them for shapes above Metal1. It then writes the
@@ -147,10 +154,10 @@ The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, views, cells, calib, spice, worstpath, char, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, stages, maze, views, cells, calib, spice, worstpath, char, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, holdsnm, disturb, latchtime, latchstatic, bisect, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
 | block/ | the glue block: ORFS configuration, SDC, tap and supply-grid scripts, rtl/ the glue, control/ the control run's mux, sim/ the bench and array model, report.tcl, and pin_access/ the pin-access script |
-| benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser and zu_end's supply bench |
+| benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser, zu_end's supply bench and the bit latch's benches |
 | cells/ | recipes of the library cells, with their schematics and Verilog models |
 | lef/ | committed LEF abstracts, each naming its generator |
 | lib/ | committed Liberty files at tt and ss, each naming its generator |
