@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from zupitch import calib, cells, disturb
+from zupitch import calib, cells, disturb, spice
 from zupitch.errors import InputError, ToolError
 
 CASES     = cells.ROOT / "tests" / "cases"
@@ -216,7 +216,7 @@ def test_aborted_run_fails(tmp_path):
     log.write_text("Error: measure  held_r0_1  failed!\n"
                    "doAnalyses: TRAN:  Timestep too small; trouble with node\n")
     with pytest.raises(ToolError, match="doAnalyses"):
-        disturb.check_log(log)
+        spice.check_log(log)
 
 
 def test_word_line_steps_follow_the_bitlines(tmp_path):
@@ -267,7 +267,7 @@ def test_signoff_with_garbled_supply(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_VDD", "1,2")
     assert disturb.main([CELL]) == 2
-    assert "SIGNOFF_VDD '1,2': not a number" in capsys.readouterr().err
+    assert "SIGNOFF_VDD '1,2': not a supply voltage" in capsys.readouterr().err
 
 
 def test_unknown_kit(tmp_path, capsys, monkeypatch):

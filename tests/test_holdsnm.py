@@ -293,6 +293,7 @@ def test_unknown_corner(capsys):
 def test_garbled_signoff_supply(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(SCHEMATIC))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(SCHEMATIC))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
     code = holdsnm.main([CELL, "--run-dir", str(tmp_path)])
     out, err = capsys.readouterr()
@@ -324,7 +325,7 @@ def test_failing_ngspice(tmp_path, capsys, monkeypatch, script, reason):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     """The butterfly of the committed schematic at tt."""
-    return holdsnm.measure(CELL, SCHEMATIC, "tt", VDD, tmp_path_factory.mktemp("holdsnm"))
+    return holdsnm.measure(CELL, calib.bench_setup(SCHEMATIC, "tt"), tmp_path_factory.mktemp("holdsnm"))
 
 
 def test_command_prints_figures(tmp_path, capsys, schematic):
@@ -336,12 +337,12 @@ def test_command_prints_figures(tmp_path, capsys, schematic):
 
 
 def test_flat_form_runs_unchanged(tmp_path, schematic):
-    result = holdsnm.measure(CELL, FLAT, "tt", VDD, tmp_path)
+    result = holdsnm.measure(CELL, calib.bench_setup(FLAT, "tt"), tmp_path)
     assert result.snm == pytest.approx(schematic.snm, abs=1e-4)
 
 
 def test_swapped_feedback_fails_the_row(tmp_path):
-    result = holdsnm.measure(CELL, SWAPPED, "tt", VDD, tmp_path)
+    result = holdsnm.measure(CELL, calib.bench_setup(SWAPPED, "tt"), tmp_path)
     assert result.snm / VDD < 0.05, f"feedback swapped: {result.snm * 1e3:.1f} mV"
     assert not holdsnm.meets(result.snm / VDD)
 

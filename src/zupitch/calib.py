@@ -7,7 +7,6 @@ import os
 import shutil
 import tempfile
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import InitVar, dataclass
 from pathlib import Path
 
@@ -80,6 +79,51 @@ def model_header(corner, netlist):
         raise InputError(f"corner {corner!r}: unknown, use {' or '.join(CORNERS)}")
     return [f".lib {MODEL_LIBRARY} {setup.section}", f".temp {setup.temp_c:g}",
             f".include {Path(netlist).resolve()}"]
+
+
+@dataclass(frozen=True)
+class BenchSetup:
+    """The netlist under test of a bench, its corner and VDD, and the sign-off's model header,
+    which is None where the corner's own models are loaded."""
+    netlist: Path
+    corner:  str
+    vdd:     float
+    models:  Path = None
+
+    def header(self, netlist=None):
+        netlist = Path(netlist or self.netlist)
+        if self.models is None:
+            return model_header(self.corner, netlist)
+        return [f".include {self.models.resolve()}", f".include {netlist.resolve()}"]
+
+
+def bench_setup(netlist=None, corner=None):
+    """A bench's netlist, corner, VDD and models from its options, else from the sign-off's
+    environment of a command bench."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise InputError("no corner: give --corner or run under the sign-off")
+    if netlist:
+        if corner not in CORNERS:
+            raise InputError(f"corner {corner!r}: unknown, use {' or '.join(CORNERS)}")
+        setup = BenchSetup(Path(netlist), corner, CORNERS[corner].vdd)
+    elif os.environ.get("SIGNOFF_NETLIST"):
+        models = os.environ.get("SIGNOFF_HEADER")
+        if not models or not Path(models).is_file():
+            raise InputError(f"SIGNOFF_HEADER {models!r}: no such file")
+        text = os.environ.get("SIGNOFF_VDD", "")
+        try:
+            vdd = float(text)
+        except ValueError:
+            vdd = math.nan
+        if not (math.isfinite(vdd) and vdd > 0):
+            raise InputError(f"SIGNOFF_VDD {text!r}: not a supply voltage")
+        setup = BenchSetup(Path(os.environ["SIGNOFF_NETLIST"]), corner, vdd, Path(models))
+    else:
+        raise InputError("no netlist: give --netlist or run under the sign-off")
+    if not setup.netlist.is_file():
+        raise InputError(f"netlist {setup.netlist}: no such file")
+    return setup
 
 
 def _simulate(setup, deck_name, label, deck_text, names):
@@ -160,20 +204,6 @@ def _run_stack(setup, network, m, k):
     return values[name]
 
 
-def _run_all(jobs, workers):
-    """Run every job on a thread pool. The first failure cancels the jobs not yet started and is raised."""
-    results = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(*job): key for key, job in jobs.items()}
-        try:
-            for future in as_completed(futures):
-                results[futures[future]] = future.result()
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-    return results
-
-
 # ----------------------------------------------------------------------------------------------
 # Calibration
 # ----------------------------------------------------------------------------------------------
@@ -227,7 +257,7 @@ def measure(corner_name, workers=None):
             for k in range(1, m + 1):
                 jobs[network, m, k] = (_run_stack, setup, network, m, k)
 
-    results = _run_all(jobs, workers or len(os.sched_getaffinity(0)))
+    results = spice.run_all(jobs, workers or len(os.sched_getaffinity(0)))
 
     tphl = {z: results["tran", z]["tphl"] for z in Z_VALUES}
     tplh = {z: results["tran", z]["tplh"] for z in Z_VALUES}

@@ -42,8 +42,6 @@ SETTLED         = calib.SETTLED_FRACTION   # share of VDD
 LIMIT           = 0.10                     # share of VDD
 
 MEASURES        = ("held", "high", "low", "endx", "endqn")
-ABORT           = re.compile(r"^(?!.*\bmeasure\b).*\b(error|fatal|aborted|doanalyses)\b.*$",
-                            re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -187,18 +185,6 @@ def render(cell, corner, vdd, header, names, ideal=False, wire=None, widths=None
 # Results
 # ----------------------------------------------------------------------------------------------
 
-def check_log(log):
-    """An ngspice log without a reported error or abort, which a run can print and still exit 0."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError as exc:
-        raise ToolError(f"ngspice log unreadable: {exc.strerror}", log=log) from None
-    match = ABORT.search(text)
-    if match:
-        raise ToolError(f"ngspice reported {match.group(0).strip()!r}", log=log)
-    return log
-
-
 def moves(log, vdd):
     """The move of every latch's storage node in mV. A flip, or a node off its rail, raises."""
     found = rows()
@@ -269,44 +255,13 @@ def measure(cell, netlist, header, corner, vdd, run_dir, ideal=False, lef=None):
         widths = driver_widths()
     deck = render(cell, corner, vdd, header, names, ideal, wire, widths)
     log = spice.run(spice.simulator(), Path(run_dir), "wbl_disturb.sp", deck, log_name="wbl_disturb.log")
-    check_log(log)
+    spice.check_log(log)
     return log, moves(log, vdd), wire, widths
 
 
 # ----------------------------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------------------------
-
-def _setup(args):
-    """Netlist, deck header, corner and VDD from the options or from the sign-off."""
-    if args.netlist:
-        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise InputError("no corner: give --corner with --netlist")
-        netlist = Path(args.netlist)
-        header = calib.model_header(corner, netlist)
-        vdd = calib.CORNERS[corner].vdd
-    elif os.environ.get("SIGNOFF_NETLIST"):
-        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise InputError("SIGNOFF_CORNER: not set")
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header_path = os.environ.get("SIGNOFF_HEADER")
-        if not header_path or not Path(header_path).is_file():
-            raise InputError(f"SIGNOFF_HEADER {header_path}: no such file")
-        try:
-            vdd = float(os.environ.get("SIGNOFF_VDD", ""))
-        except ValueError:
-            raise InputError(f"SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r}: not a number") from None
-        if not vdd > 0:
-            raise InputError(f"SIGNOFF_VDD {vdd:g}: not above zero")
-        header = [f".include {Path(header_path).resolve()}", f".include {netlist.resolve()}"]
-    else:
-        raise InputError("no netlist: give --netlist or run under the sign-off")
-    if not netlist.is_file():
-        raise InputError(f"netlist {netlist}: no such file")
-    return netlist, header, corner, vdd
-
 
 def main(argv=None):
     parser = ArgumentParser(prog="python -m zupitch.disturb")
@@ -318,7 +273,8 @@ def main(argv=None):
 
     try:
         args = parser.parse_args(argv)
-        netlist, header, corner, vdd = _setup(args)
+        setup = calib.bench_setup(args.netlist, args.corner)
+        netlist, header, corner, vdd = setup.netlist, setup.header(), setup.corner, setup.vdd
         run_dir = args.run_dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="zupitch-disturb-")
         log, found, wire, widths = measure(args.cell, netlist, header, corner, vdd, run_dir, args.ideal)
         worst = largest(found)

@@ -31,7 +31,6 @@ LIMIT         = 0.30             # share of VDD
 FORWARD       = ("forward.dat", "x", "qn")
 FEEDBACK      = ("feedback.dat", "qn", "x")
 SCALE         = "v-sweep"
-ABORT         = re.compile(r"^.*\b(error|fatal|aborted|doanalyses)\b.*$", re.IGNORECASE | re.MULTILINE)
 ROWS          = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\S+)", re.MULTILINE)
 
 
@@ -220,13 +219,7 @@ def render(cell, corner, vdd, header, names):
 
 def check_log(log):
     """Fail on any error or abort in the log and on a sweep that is missing or short."""
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError as exc:
-        raise ToolError(f"ngspice log unreadable: {exc.strerror}", log=log) from None
-    match = ABORT.search(text)
-    if match:
-        raise ToolError(f"ngspice reported {match.group(0).strip()!r}", log=log)
+    text = Path(spice.check_log(log)).read_text(errors="replace")
     counts = ROWS.findall(text)
     if counts != [str(STEPS + 1)] * 2:
         raise ToolError(f"data rows {', '.join(counts) or 'none'} where two sweeps of {STEPS + 1} are expected",
@@ -286,18 +279,14 @@ def simulate(deck_text, run_dir):
     return log
 
 
-def measure(cell, netlist, corner, vdd, run_dir, signoff_header=None):
-    """Butterfly of CELL in netlist. Outside the sign-off the models come from calib's corner."""
+def measure(cell, setup, run_dir):
+    """Butterfly of the cell in the netlist of a bench setup."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / f"{cell}.{STORAGE.lower()}.spice"
-    names = with_node(netlist, cell, STORAGE, copy)
-    if signoff_header is None:
-        header = calib.model_header(corner, copy)
-    else:
-        header = [f".include {Path(signoff_header).resolve()}", f".include {copy.resolve()}"]
-
-    log = simulate(render(cell, corner, vdd, header, names), run_dir)
+    names = with_node(setup.netlist, cell, STORAGE, copy)
+    vdd = setup.vdd
+    log = simulate(render(cell, setup.corner, vdd, setup.header(copy), names), run_dir)
     forward = read_curve(run_dir / FORWARD[0], FORWARD[1], FORWARD[2], vdd, log)
     feedback = read_curve(run_dir / FEEDBACK[0], FEEDBACK[1], FEEDBACK[2], vdd, log)
     try:
@@ -315,17 +304,6 @@ def figures(result, vdd):
 # Entry point
 # ----------------------------------------------------------------------------------------------
 
-def _supply():
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        vdd = math.nan
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise InputError(f"SIGNOFF_VDD {text!r}: not a positive number")
-    return vdd
-
-
 def main(argv=None):
     parser = ArgumentParser(prog="python -m zupitch.holdsnm")
     parser.add_argument("cell")
@@ -335,28 +313,10 @@ def main(argv=None):
 
     try:
         args = parser.parse_args(argv)
-        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise InputError("no corner: give --corner or run under the sign-off")
-        if args.netlist:
-            netlist = Path(args.netlist)
-            if corner not in calib.CORNERS:
-                raise InputError(f"corner {corner!r}: unknown, use {' or '.join(calib.CORNERS)}")
-            vdd = calib.CORNERS[corner].vdd
-            signoff_header = None
-        elif os.environ.get("SIGNOFF_NETLIST"):
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            vdd = _supply()
-            signoff_header = os.environ.get("SIGNOFF_HEADER")
-            if not signoff_header or not Path(signoff_header).is_file():
-                raise InputError(f"SIGNOFF_HEADER {signoff_header!r}: no such file")
-        else:
-            raise InputError("no netlist: give --netlist or run under the sign-off")
-        if not netlist.is_file():
-            raise InputError(f"netlist {netlist}: no such file")
-
+        setup = calib.bench_setup(args.netlist, args.corner)
+        corner, vdd = setup.corner, setup.vdd
         run_dir = args.run_dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="zupitch-holdsnm-")
-        result = measure(args.cell, netlist, corner, vdd, run_dir, signoff_header)
+        result = measure(args.cell, setup, run_dir)
     except (InputError, ToolError) as exc:
         print(f"holdsnm: {exc}", file=sys.stderr)
         return exc.exit_code

@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zupitch import calib, char, spice, worstpath
-from zupitch.disturb import check_log
 from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -296,8 +295,8 @@ def measure(cell, netlist, corner, run_dir):
 
     leak_deck_text = leak_deck(cell, corner, header, names, vdd)
     pin_deck_text = pin_deck(cell, corner, header, names, vdd)
-    leak_log = check_log(spice.run(sim, run_dir / "leak", "latch_leak.sp", leak_deck_text))
-    pin_log = check_log(spice.run(sim, run_dir / "pins", "latch_pins.sp", pin_deck_text))
+    leak_log = spice.check_log(spice.run(sim, run_dir / "leak", "latch_leak.sp", leak_deck_text))
+    pin_log = spice.check_log(spice.run(sim, run_dir / "pins", "latch_pins.sp", pin_deck_text))
     currents = leak_currents(leak_log, cell, vdd)
     charges = pin_charges(pin_log, cell, vdd)
     return Result(currents, charges, capacitances(charges, cell))

@@ -6,7 +6,6 @@ import math
 import os
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -358,20 +357,6 @@ def hold_trial(setup, direction, skew_ps, run_dir, sim=None):
     return trial
 
 
-def _run_all(jobs, workers):
-    """Run every job on a thread pool. The first failure cancels the jobs not yet started and is raised."""
-    results = {}
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
-        futures = {pool.submit(*job): key for key, job in jobs.items()}
-        try:
-            for future in as_completed(futures):
-                results[futures[future]] = future.result()
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-    return results
-
-
 def bisect_direction(label, trial, failing, working, steps, log):
     """Bisection of one direction. A failure names the direction and the log of the last run."""
     try:
@@ -390,7 +375,7 @@ def write_pulse(setup, run_dir, workers=1, steps=STEPS):
         trial = write_trial(setup, direction, folder, sim)
         jobs[direction] = (bisect_direction, f"write {direction.label}", trial, failing, working, steps,
                            folder / "write_pulse.log")
-    return _run_all(jobs, workers)
+    return spice.run_all(jobs, workers)
 
 
 def skew_hold(setup, skews_ps, run_dir, workers=1, steps=STEPS):
@@ -405,7 +390,7 @@ def skew_hold(setup, skews_ps, run_dir, workers=1, steps=STEPS):
             label = f"hold of D {direction.label}, WLB {skew_ps:g} ps late"
             jobs[skew_ps, direction] = (bisect_direction, label, trial, failing, working, steps,
                                         folder / "skew_hold.log")
-    return _run_all(jobs, workers)
+    return spice.run_all(jobs, workers)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -437,40 +422,13 @@ def _arguments(argv):
     return args
 
 
-def _netlist(args):
-    """Corner, VDD and header lines of the netlist under test, from the options or the sign-off."""
-    corner = args.corner or os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise InputError("no corner: give --corner or run under the sign-off")
-    if args.netlist:
-        netlist = Path(args.netlist)
-        header = calib.model_header(corner, netlist)
-        vdd = calib.CORNERS[corner].vdd
-    elif os.environ.get("SIGNOFF_NETLIST"):
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        models = os.environ.get("SIGNOFF_HEADER")
-        if not models or not Path(models).is_file():
-            raise InputError(f"SIGNOFF_HEADER {models!r}: no such file")
-        header = [f".include {Path(models).resolve()}", f".include {netlist.resolve()}"]
-        try:
-            vdd = float(os.environ.get("SIGNOFF_VDD", ""))
-        except ValueError:
-            vdd = math.nan
-        if not (math.isfinite(vdd) and vdd > 0):
-            raise InputError(f"SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r}: not a supply voltage")
-    else:
-        raise InputError("no netlist: give --netlist or run under the sign-off")
-    if not netlist.is_file():
-        raise InputError(f"netlist {netlist}: no such file")
-    return corner, vdd, header, netlist
-
-
 def prepare(args):
     cell = cell_latch(args.cell)
     if args.figure == "skew-hold" and not cell.complement:
         raise InputError(f"cell {cell.name}: skew-hold needs a cell with {LATCHES[DRIVER].enable} and "
                          f"{LATCHES[DRIVER].complement}")
-    corner, vdd, header, netlist = _netlist(args)
+    setup = calib.bench_setup(args.netlist, args.corner)
+    corner, vdd, header, netlist = setup.corner, setup.vdd, setup.header(), setup.netlist
     dut_ports = worstpath.ports(netlist, cell.name)
     if cell.name == DRIVER:
         driver_ports = dut_ports

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -64,9 +65,38 @@ def run(sim, run_dir, deck_name, deck_text, log_name="ngspice.log"):
     return log
 
 
+def run_all(jobs, workers):
+    """Run every job on a thread pool. The first failure cancels the jobs not yet started and is raised."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        futures = {pool.submit(*job): key for key, job in jobs.items()}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return results
+
+
 # ----------------------------------------------------------------------------------------------
 # Log parsing
 # ----------------------------------------------------------------------------------------------
+
+# ngspice can print an error or abort an analysis and still exit 0; a failed measure is read apart
+ABORT = re.compile(r"^(?!.*\bmeasure\b).*\b(error|fatal|aborted|doanalyses)\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def check_log(log):
+    """The log of a run without a reported error or abort, or a ToolError."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as exc:
+        raise ToolError(f"ngspice log unreadable: {exc.strerror}", log=log) from None
+    match = ABORT.search(text)
+    if match:
+        raise ToolError(f"ngspice reported {match.group(0).strip()!r}", log=log)
+    return log
 
 def read_measures(log, names):
     """Return the named results of an ngspice log as floats. Missing, failed or odd values raise."""

@@ -241,21 +241,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise InputError("no corner: give --corner or run under the sign-off")
-        if args.netlist:
-            netlist = Path(args.netlist)
-            header = calib.model_header(corner, netlist)
-            vdd = calib.CORNERS[corner].vdd
-        elif os.environ.get("SIGNOFF_NETLIST"):
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            header = [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}", f".include {netlist.resolve()}"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            raise InputError("no netlist: give --netlist or run under the sign-off")
-        if not netlist.is_file():
-            raise InputError(f"netlist {netlist}: no such file")
+        setup = calib.bench_setup(args.netlist, args.corner)
+        corner, netlist, header, vdd = setup.corner, setup.netlist, setup.header(), setup.vdd
 
         function = _function(args.cell, args.function)
         run_dir = args.run_dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="zupitch-worst-")
