@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from zupitch import calib, char, spice, worstpath
+from zupitch import calib, char, latchtime, spice, worstpath
 from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -39,11 +39,16 @@ class Latch:
         return {self.output, DATA, *(pin for pin, _ in self.enables), "VDD", "VSS"}
 
 
-# Output and its sense, storage net, and each enable with its level while the latch is open
-LATCHES = {
-    "zu_lat_x1":     Latch("QN", True,  "X",    (("WL", 1), ("WLB", 0))),
-    "sg13g2_dlhq_1": Latch("Q",  False, "qint", (("GATE", 1),)),
-}
+# The node that an initial condition sets in each latch; the kit's cell keeps its own name
+STORAGE = {"zu_lat_x1": "X", "sg13g2_dlhq_1": "qint"}
+
+
+def _from_roles(name, roles):
+    enables = ((roles.enable, 1),) + (((roles.complement, 0),) if roles.complement else ())
+    return Latch(roles.output, roles.inverts, STORAGE[name], enables)
+
+
+LATCHES = {name: _from_roles(name, roles) for name, roles in latchtime.LATCHES.items()}
 
 
 @dataclass(frozen=True)
