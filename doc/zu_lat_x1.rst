@@ -1,0 +1,233 @@
+======================
+zu_lat_x1 datasheet
+======================
+
+1. Function
+===========
+
+zu_lat_x1 is the bit latch that the register file is tiled from. It is transparent while WL is high
+and holds while WL is low, and its output is the complement of the stored data, QN = !D. WLB is the
+complement of WL and switches with it. The latch has no reset, so it holds no defined value after
+power-up.
+
+2. Pins
+=======
+
+The pins are listed below in the order of the schematic's subcircuit and of the LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - QN
+     - output
+     - complement of the stored data, to the read gate
+   * - D
+     - input
+     - data, the column's write bitline in the array
+   * - WL
+     - input
+     - enable, transparent while high
+   * - WLB
+     - input
+     - complement of WL
+   * - VDD, VSS
+     - power and ground
+     - Metal1 rails
+
+Every signal pin is a Metal1 rectangle 0.26 um across and 0.435 to 0.44 um long, at least 0.113 um2,
+against 0.112 um2 for the smallest signal pin of the kit's cells of 6 sites.
+
+3. Circuit
+==========
+
+The cell is the recipe cells/zu_lat_x1/recipe.toml, a list of three stages. A pass gate joins D to the
+storage node X, with its nMOS on WL and its pMOS on WLB. An inverter drives QN from X. A clocked
+inverter feeds QN back to X while WL is low, with its nMOS on WLB and its pMOS on WL next to X and its
+data devices on QN next to the rails. The devices are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Stage
+     - Gate
+     - Width
+   * - MN_WL, MP_WLB
+     - pass gate D to X
+     - WL, WLB
+     - 0.30 um each
+   * - MN_X, MP_X
+     - inverter X to QN at R* = 10 kOhm (drive x1, tt)
+     - X
+     - 0.30 um (clamped to W0) and 0.45 um
+   * - MN_WLB, MP_WL
+     - clocked devices of the feedback
+     - WLB, WL
+     - 0.30 um each
+   * - MN_QN, MP_QN
+     - data devices of the feedback
+     - QN
+     - 0.30 um each
+
+4. Layout
+=========
+
+The cell is 6 sites wide (2.88 um by 3.78 um, 10.886 um2) and uses poly and Metal1 only, so no Metal2
+check of the tiling deck is needed for it. The four gate columns share one diffusion in each strip, in
+the order D, X, n1 or p1, the rail, QN. The pass gate and the clocked devices are split columns whose
+nets cross. The nMOS half of the pass gate (WL) climbs over a poly jog at y = 1.70 um to the pMOS half
+of the clocked column. The two WLB halves are joined on Metal1 over the jog. X joins its two regions
+through the poly of the inverter's column, which leaves room for WLB and QN to cross on Metal1. The
+storage node carries the label X, so the extracted netlist keeps its name.
+
+The drawn checks of the sign-off (drc, abutment, lvs, pex, lef, original) and logic, with WL and WLB
+switched as the legal pair WL ^ WLB, pass for the cell. ``make pinaccess`` places it at the 7 site
+phases in the orientations N, FS, FN and S, and every pin had at least 3 access points in the CI run
+on a clean clone of commit da4ede0.
+
+5. Benches
+==========
+
+The figures below are spec rows of the sign-off, measured on the netlist that the sign-off extracts,
+in the CI run on a clean clone of commit da4ede0. The skewed hold and the hold are reported and gate
+nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Limit
+     - tt
+     - ss
+   * - hold_snm_mv
+     - Butterfly of the forward inverter and the enabled feedback with WL low, the smaller lobe
+     - at least 0.30·VDD
+     - 476.7 mV (0.397·VDD)
+     - 434.3 mV (0.402·VDD)
+   * - hold_snm_mv_mismatch
+     - The same in 30 mismatch samples at tt, the least sample
+     - at least 0.30·VDD
+     - 451.3 mV (0.376·VDD)
+     - not run
+   * - write_pulse_ps
+     - Shortest WL pulse that writes both values, D driven by a zu_lat_x1 through 16 rows of Metal2 and
+       15 holding latches
+     - at most 250 ps
+     - 73.3 ps
+     - 107.8 ps
+   * - wbl_disturb_mv
+     - Largest move of X in a row of eight latches while their bitlines switch in 20 ps, WL and WLB
+       held by an inverter of drive x1 through eight bit pitches of Metal3
+     - at most 0.10·VDD
+     - 50.2 mV (0.042·VDD)
+     - 54.3 mV (0.050·VDD)
+   * - skew_hold_ps
+     - Hold of D against the fall of WL, WLB 80 ps late, the worse of rising and falling D
+     - reported
+     - 20.8 ps
+     - 1.0 ps
+   * - hold_ps
+     - The same with WLB on time
+     - reported
+     - -38.6 ps
+     - -50.5 ps
+
+The hold SNM is taken on the whole cell by forcing X and reading QN, then forcing QN and reading X, in
+one ngspice run, so that a mismatch sample holds for both curves. The write bench and the skewed hold
+bisect in 12 steps between a failing and a working time, with 50 ps edges on WL, WLB and D. A late WLB
+keeps the pMOS of the pass gate on, so it adds to the hold of D. The skew of 80 ps stands in for the
+skew limit of the word-line driver, which is not drawn yet, and the excess of skew_hold_ps over the
+Liberty hold becomes hold uncertainty in the block's SDC once the latch has its Liberty.
+
+Each figure is compared once in the unit tests. tests/test_holdsnm.py holds the butterfly within 5% of
+Seevinck's noise-source method on a cut-open copy of the schematic at tt, and a run of that bisection
+gave 476.81 mV against the butterfly's 476.66 mV.
+The write pulse and the holds are bracketed by plain sweeps of the same deck at tt
+(tests/test_latchtime.py). The bitline disturb is compared with a hand estimate of the coupled step
+and with the same bench on ideal word-line sources (tests/test_disturb.py). The planted fault
+lat_feedback_swapped, with WL and WLB swapped on the clocked devices, leaves the feedback off while
+the latch holds and must fail hold_snm_mv.
+
+6. Comparison with sg13g2_dlhq_1
+================================
+
+The kit's sg13g2_dlhq_1 is a latch transparent while GATE is high, with a true output Q and input and
+output buffers. Both cells were extracted by ``signoff extract`` and measured by ``make latch-compare``
+on commit da4ede0, with the same driver and bitline load for the write pulse. Static current is the
+larger of the two stored values with the enable low, and input capacitance is the charge over the
+swing, the mean of both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - zu_lat_x1 tt
+     - sg13g2_dlhq_1 tt
+     - zu_lat_x1 ss
+     - sg13g2_dlhq_1 ss
+   * - Width
+     - 6 sites, 2.88 um
+     - 17 sites, 8.16 um
+     - 
+     - 
+   * - Area
+     - 10.886 um2
+     - 30.845 um2
+     - 
+     - 
+   * - Write pulse
+     - 73.3 ps
+     - 84.2 ps
+     - 107.8 ps
+     - 129.9 ps
+   * - Static supply current
+     - 54.8 pA
+     - 305.4 pA
+     - 334.2 pA
+     - 1944 pA
+   * - D, latch open
+     - 4.30 fF
+     - 2.69 fF
+     - 4.28 fF
+     - 2.60 fF
+   * - D, latch closed
+     - 0.99 fF
+     - 2.69 fF
+     - 1.02 fF
+     - 2.60 fF
+   * - WL (GATE for sg13g2_dlhq_1)
+     - 1.42 fF
+     - 2.91 fF
+     - 1.40 fF
+     - 2.80 fF
+   * - WLB
+     - 1.59 fF
+     - none
+     - 1.57 fF
+     - none
+
+While the latch is open, its D input drives X and the inverter's gates through the pass gate, so it
+loads the bitline more than the buffered D of the kit's cell. While it holds, D sees only the off pass
+gate. The write bitline of a column is loaded by one open latch and 15 closed ones.
+
+7. Bit pitch
+============
+
+A bit column of a word row holds one zu_lat_x1 and one read slot. The read slot is as wide as the
+widest gate of the read tree, zu_rmux_x1 at 6 sites, so the bit pitch is 12 sites, 5.76 um, and the
+area of one bit of a word row is 5.76 um by 3.78 um, 21.77 um2.
+
+8. Open items
+=============
+
+The items below are open, each with its row on signoff/pending.
+
+- The Liberty of zu_lat_x1, with its setup, hold and pulse width, comes with the sequential
+  characterisation. Until then the sign-off's liberty and arcs items of the cell stay open.
+- The glue block places zu_lat_x1 as its write-data hold latches only once the cell has a Liberty.
+- The bitline disturb bench holds WL and WLB with an inverter of drive x1 until zu_wld_x1 exists,
+  and the skewed hold takes WLB 80 ps late until the word-line driver's skew limit is measured.
