@@ -26,9 +26,8 @@ Xdriver {{ driver_nodes | join(" ") }} zu_lat_x1
 
 * The bitline is Metal2 across {{ rows | length }} rows of {{ row_um }} um, with one pi section per
 * row. R and C per um are the Metal2 values of $FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl,
-* set_layer_rc -resistance 2.53519E-03 (kOhm/um) and -capacitance 1.69121E-04 (pF/um). These
-* values of the ORFS platform were correlated on routed designs and hold the coupling to
-* neighbours, which the kit's LEF leaves out.
+* set_layer_rc -resistance 2.53519E-03 (kOhm/um) and -capacitance 1.69121E-04 (pF/um), the values
+* that the flow's own parasitics estimate uses for routed Metal2.
 .param r_per_um = 2.53519
 .param c_per_um = 0.169121f
 .param r_row    = {r_per_um * {{ row_um }}}
