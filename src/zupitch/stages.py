@@ -531,11 +531,18 @@ def _pad_choices(grid, rules, shapes, nets, least, width):
             if shape.layer == "gatpoly" and shape.net == net:
                 i1, i2, j1, j2 = grid.inside(shape)
                 points += [(i, j) for i in range(i1, i2) for j in range(j1, j2) if free.via[i, j]]
+        others = [s for s in shapes if s.layer == "metal1" and s.net != net]
+
+        # Spots with the most room to other nets' Metal1 first, then the nearest the middle
+        def rank(point):
+            pad = maze.via_shapes(rules, grid.xs[point[0]], grid.ys[point[1]], net)[2]
+            room = min((route._distance(pad, other) for other in others), default=math.inf)
+            return (-round(room, 2), abs(grid.ys[point[1]] - grid.ys[-1] / 2), point)
+
         spread = []
-        for i, j in sorted(set(points), key=lambda p: (abs(grid.ys[p[1]] - grid.ys[-1] / 2), p)):
+        for i, j in sorted(set(points), key=rank):
             if all(abs(i - a) + abs(j - b) >= PAD_SPREAD for a, b in spread):
                 spread.append((i, j))
-        others = [s for s in shapes if s.layer == "metal1" and s.net != net]
         choices = []
         for i, j in spread:
             via = maze.via_shapes(rules, grid.xs[i], grid.ys[j], net)
