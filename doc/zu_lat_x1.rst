@@ -85,15 +85,15 @@ storage node carries the label X, so the extracted netlist keeps its name.
 
 The drawn checks of the sign-off (drc, abutment, lvs, pex, lef, original) and logic, with WL and WLB
 switched as the legal pair WL ^ WLB, pass for the cell. ``make pinaccess`` places it at the 7 site
-phases in the orientations N, FS, FN and S, and every pin had at least 3 access points in the CI run
-on a clean clone of commit da4ede0.
+phases in the orientations N, FS, FN and S, and every pin had at least 3 access points in a run of
+``python -m zupitch.pinaccess`` on the cell of commit 0468bae.
 
 5. Benches
 ==========
 
 The figures below are spec rows of the sign-off, measured on the netlist that the sign-off extracts,
-in the CI run on a clean clone of commit da4ede0. The skewed hold and the hold are reported and gate
-nothing.
+in a run of ``signoff run signoff/zupitch.toml --only spec`` on commit 0468bae. The skewed hold and the
+hold are reported and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -117,24 +117,24 @@ nothing.
      - Shortest WL pulse that writes both values, D driven by a zu_lat_x1 through 16 rows of Metal2 and
        15 holding latches
      - at most 250 ps
-     - 73.3 ps
-     - 107.8 ps
+     - 73.5 ps
+     - 108.2 ps
    * - wbl_disturb_mv
      - Largest move of X in a row of eight latches while their bitlines switch in 20 ps, WL and WLB
        held by an inverter of drive x1 through eight bit pitches of Metal3
      - at most 0.10·VDD
-     - 50.2 mV (0.042·VDD)
-     - 54.3 mV (0.050·VDD)
+     - 51.1 mV (0.043·VDD)
+     - 55.3 mV (0.051·VDD)
    * - skew_hold_ps
      - Hold of D against the fall of WL, WLB 80 ps late, the worse of rising and falling D
      - reported
-     - 20.8 ps
-     - 1.0 ps
+     - 20.5 ps
+     - 0.7 ps
    * - hold_ps
      - The same with WLB on time
      - reported
-     - -38.6 ps
-     - -50.5 ps
+     - -38.3 ps
+     - -50.0 ps
 
 The hold SNM is taken on the whole cell by forcing X and reading QN, then forcing QN and reading X, in
 one ngspice run, so that a mismatch sample holds for both curves. The write bench and the skewed hold
@@ -157,7 +157,7 @@ the latch holds and must fail hold_snm_mv.
 
 The kit's sg13g2_dlhq_1 is a latch transparent while GATE is high, with a true output Q and input and
 output buffers. Both cells were extracted by ``signoff extract`` and measured by ``make latch-compare``
-on commit da4ede0, with the same driver and bitline load for the write pulse. Static current is the
+on commit 0468bae, with the same driver and bitline load for the write pulse. Static current is the
 larger of the two stored values with the enable low, and input capacitance is the charge over the
 swing, the mean of both edges.
 
@@ -180,9 +180,9 @@ swing, the mean of both edges.
      - 
      - 
    * - Write pulse
-     - 73.3 ps
+     - 73.5 ps
      - 84.2 ps
-     - 107.8 ps
+     - 108.2 ps
      - 129.9 ps
    * - Static supply current
      - 54.8 pA
@@ -190,24 +190,24 @@ swing, the mean of both edges.
      - 334.2 pA
      - 1944 pA
    * - D, latch open
-     - 4.30 fF
+     - 4.33 fF
      - 2.69 fF
-     - 4.28 fF
+     - 4.31 fF
      - 2.60 fF
    * - D, latch closed
-     - 0.99 fF
-     - 2.69 fF
      - 1.02 fF
+     - 2.69 fF
+     - 1.05 fF
      - 2.60 fF
    * - WL (GATE for sg13g2_dlhq_1)
-     - 1.42 fF
+     - 1.37 fF
      - 2.91 fF
-     - 1.40 fF
+     - 1.35 fF
      - 2.80 fF
    * - WLB
-     - 1.59 fF
-     - none
      - 1.57 fF
+     - none
+     - 1.54 fF
      - none
 
 While the latch is open, its D input drives X and the inverter's gates through the pass gate, so it
