@@ -85,15 +85,15 @@ storage node carries the label X, so the extracted netlist keeps its name.
 
 The drawn checks of the sign-off (drc, abutment, lvs, pex, lef, original) and logic, with WL and WLB
 switched as the legal pair WL ^ WLB, pass for the cell. ``make pinaccess`` places it at the 7 site
-phases in the orientations N, FS, FN and S, and every pin had at least 3 access points in a run of
-``python -m zupitch.pinaccess`` on the cell of commit 0468bae.
+phases in the orientations N, FS, FN and S, and every pin had at least 3 access points in the CI run
+on a clean clone of commit b936c50.
 
 5. Benches
 ==========
 
 The figures below are spec rows of the sign-off, measured on the netlist that the sign-off extracts,
-in a run of ``signoff run signoff/zupitch.toml --only spec`` on commit 0468bae. The skewed hold and the
-hold are reported and gate nothing.
+in the CI run on a clean clone of commit b936c50 with 8 cores. The skewed hold and the hold are
+reported and gate nothing.
 
 .. list-table::
    :header-rows: 1
