@@ -587,27 +587,6 @@ def _region(shapes):
     return region.merged()
 
 
-def neck_fillers(frame, shapes):
-    """Boxes that widen the necks where a wire meets a shape of its net off centre, or None
-    where such a box would come too close to another net."""
-    fillers = []
-    for layer, least_width, space in (("metal1", frame.rules["M1_a"], frame.rules["M1_b"]),
-                                      ("gatpoly", frame.rules["Gat_a"], frame.rules["Gat_b"])):
-        drawn = [s for s in shapes if s.layer == layer]
-        for pair in _region(drawn).width_check(round(least_width / DBU)).each():
-            box = pair.first.bbox() + pair.second.bbox()
-            filler = Box(layer, box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
-            owners = {s.net for s in drawn if route._touch(s, filler)}
-            if len(owners) != 1:
-                return None
-            filler.net = owners.pop()
-            if any(s.net != filler.net and route._distance(s, filler) < space - 1e-6 for s in drawn):
-                return None
-            fillers.append(Box(layer, round(filler.x1, 4), round(filler.y1, 4), round(filler.x2, 4),
-                               round(filler.y2, 4), filler.net))
-    return fillers
-
-
 def drawn_errors(frame, shapes, width):
     """Spacing, notch and width errors of the merged Metal1 and poly, shorts between nets, and
     shapes over the cell sides, as (layer, reason) pairs."""
