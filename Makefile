@@ -7,7 +7,7 @@ PYTHON   = $(VENV)/bin/python
 STAMP    = $(VENV)/.installed
 ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
 CELLS    = zu_rmux_x1 zu_end zu_lat_x1
-CHAR     = zu_end zu_rmux_x1
+CHAR     = zu_end zu_lat_x1 zu_rmux_x1
 GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
 SWEEP    = 2k 3k 4k 6k 10k 20k 40k
 BUILD    = build/cells
@@ -141,7 +141,7 @@ compare: cells
 	done
 	@PYTHONPATH=src $(PYTHON) -m zupitch.compare zu_rmux_x1 $(KIT_AOI22) --corners $$(echo $(CORNERS) | tr ' ' ',')
 
-# zu_lat_x1 beside sg13g2_dlhq_1, both extracted by the sign-off, at tt and ss
+# zu_lat_x1 beside sg13g2_dlhq_1, both extracted by the sign-off, at tt and ss, then from both Liberty files
 KIT_LATCH = sg13g2_dlhq_1
 latch-compare: cells
 	@mkdir -p build/latch-compare
@@ -159,23 +159,26 @@ latch-compare: cells
 	    echo "$$cell $$corner: $$(cat $$out.static.txt $$out.write.txt | tr '\n' ' ')"; \
 	  done; \
 	done
+	@PYTHONPATH=src $(PYTHON) -m zupitch.compare --latch zu_lat_x1 $(KIT_LATCH) \
+	  --corners $$(echo $(CORNERS) | tr ' ' ',') --rst doc/latch_liberty.rst
 
 # ----------------------------------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------------------------------
 
-BLOCK_CELLS   = zu_rmux_x1 zu_end
+BLOCK_CELLS   = zu_rmux_x1 zu_lat_x1 zu_end
 BLOCK_CORES  ?= $(shell nproc)
 BLOCK_RESULTS = results/ihp-sg13g2/zu_glue/base
 BLOCK_FINAL   = 6_final.odb 6_final.gds 6_final.v
 
-# The flow from RTL to final GDS, in WORK with the cells CELLS and the bypass mux MUX
+# The flow from RTL to final GDS, in WORK with the cells CELLS, the bypass mux MUX and the library
+# cells DONT_USE left out of synthesis
 define block_flow
 	@start=$$(date +%s); rm -rf $(1) && mkdir -p $(1); \
 	  spacing=$$(PYTHONPATH=src $(PYTHON) -m zupitch.template tap-spacing) || exit 1; \
 	  cd $(1) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(1) BLOCK_ROOT=$(CURDIR) \
-	    BLOCK_CELLS="$(2)" BLOCK_MUX=$(3) TAP_SPACING=$$spacing \
+	    BLOCK_CELLS="$(2)" BLOCK_MUX=$(3) BLOCK_DONT_USE="$(4)" TAP_SPACING=$$spacing \
 	    NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1; status=$$?; \
 	  cd $(CURDIR); echo "time $(notdir $(1)): $$(( $$(date +%s) - start )) s" | tee $(1)/time.txt; \
 	  [ $$status -eq 0 ] || { tail -n 30 $(1)/flow.log; echo "flow failed, log $(1)/flow.log"; exit 1; }; \
@@ -187,9 +190,10 @@ endef
 block: cells
 	$(call block_flow,build/block,$(BLOCK_CELLS),block/rtl/mux.v)
 
-# The same block with the kit's AOI22 as the bypass mux, outside CI
+# The same block with the kit's AOI22 as the bypass mux, outside CI. Synthesis would map other AOI22
+# logic to zu_rmux_x1, whose layout the control run does not carry.
 block-control: cells
-	$(call block_flow,build/block-control,zu_end,block/control/mux.v)
+	$(call block_flow,build/block-control,zu_lat_x1 zu_end,block/control/mux.v,zu_rmux_x1)
 
 # Routing, area and cell figures of both runs for doc/block.rst
 block-report:

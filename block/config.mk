@@ -2,7 +2,7 @@
 # config.mk: ORFS configuration of the glue block
 # ----------------------------------------------------------------------------------------------
 
-# BLOCK_ROOT, BLOCK_CELLS, BLOCK_MUX and TAP_SPACING come from the project's Makefile
+# BLOCK_ROOT, BLOCK_CELLS, BLOCK_MUX, BLOCK_DONT_USE and TAP_SPACING come from the project's Makefile
 export DESIGN_NAME     = zu_glue
 export DESIGN_NICKNAME = zu_glue
 export PLATFORM        = ihp-sg13g2
@@ -18,7 +18,7 @@ export ADDITIONAL_GDS      = $(foreach cell,$(BLOCK_CELLS),$(BLOCK_ROOT)/build/c
 export ADDITIONAL_TYP_LIBS = $(BLOCK_ROOT)/lib/zupitch_tt.lib
 
 # The resizer would swap zu_rmux_x1 for the kit's AOI22 of the same function
-export DONT_USE_CELLS += sg13g2_a22oi_1
+export DONT_USE_CELLS += sg13g2_a22oi_1 $(BLOCK_DONT_USE)
 
 # Taps and supply grid
 export TAPCELL_TCL = $(BLOCK_ROOT)/block/tapcell.tcl

@@ -127,6 +127,7 @@ def test_run_that_fails_on_its_own():
     (float("-inf"), 10.0, 12, "not finite"),
     (0.0, 10.0, 0, "at least 1"),
     (0.0, 10.0, 2.5, "whole number"),
+    (0.0, 10.0, True, "whole number"),
 ])
 def test_bad_arguments(failing, working, steps, reason):
     trial = Threshold(5.0)

@@ -12,13 +12,15 @@ from pathlib import Path
 import pytest
 
 from zupitch import blocksim
-from zupitch.errors import ToolError
+from zupitch.errors import InputError, ToolError
 
 ROOT   = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).with_name("faults")
+CASES  = Path(__file__).with_name("cases")
 GLUE   = ROOT / "block" / "rtl" / "zu_glue.v"
 ROLES  = ROOT / "block" / "rtl" / "roles.v"
 MUX    = ROOT / "block" / "rtl" / "mux.v"
+LATE   = CASES / "blocksim_late_enable.v"
 SHORT  = 100           # cycles of the runs that test something other than the full count
 
 PASSED = re.compile(r"zu_glue rtl: cycles 4000 writes [1-9]\d* reads 4000 mismatches 0")
@@ -62,6 +64,12 @@ def test_netlist_with_physical_cells_passes(tmp_path, capsys):
     assert "module zu_end ();" in (out_dir / blocksim.PHYSICAL_MODELS).read_text()
 
 
+def test_late_latch_enable_passes(tmp_path, capsys):
+    netlist = _netlist(tmp_path / "late.v", LATE)
+    assert blocksim.main(["netlist", str(netlist), "--out", str(tmp_path / "run"), "--cycles", str(SHORT)]) == 0
+    assert f"cycles {SHORT} " in capsys.readouterr().out
+
+
 def test_relative_paths_pass(tmp_path, monkeypatch, capsys):
     _netlist(tmp_path / "glue.v", GLUE)
     monkeypatch.chdir(tmp_path)
@@ -94,6 +102,13 @@ def test_missing_bypass_fails(tmp_path, capsys):
     assert re.search(r"mismatches [1-9]", printed.out)
     assert "mismatch cycle 0 raddr 0 expected" in printed.err
     assert "reads mismatched" in printed.err
+
+
+def test_late_latch_enable_races_on_the_kit_models(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(blocksim, "bench_models", lambda out_dir: blocksim.kit_models())
+    netlist = _netlist(tmp_path / "late.v", LATE)
+    assert blocksim.main(["netlist", str(netlist), "--out", str(tmp_path / "run"), "--cycles", str(SHORT)]) == 1
+    assert "reads mismatched" in capsys.readouterr().err
 
 
 def test_unknown_module_fails_to_compile(tmp_path, capsys):
@@ -141,8 +156,11 @@ def test_dropped_write_data_register_is_caught(tmp_path):
     patch = shutil.which("patch")
     assert patch, "patch not found on PATH"
     copy = tmp_path / "copy"
-    for folder in ("block", "cells/zu_rmux_x1", "src/zupitch"):
+    for folder in ("block", "src/zupitch"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for model in blocksim.CELL_MODELS:
+        (copy / model.relative_to(ROOT)).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(model, copy / model.relative_to(ROOT))
 
     fault = (FAULTS / "wdata_register_dropped.patch").read_text()
     assert fault.startswith("deliberate test bug")
@@ -155,6 +173,73 @@ def test_dropped_write_data_register_is_caught(tmp_path):
     assert result.returncode == 1, result.stderr
     assert "mismatch cycle 18 raddr 3 expected a5 got 5a" in result.stderr
     assert "reads mismatched" in result.stderr
+
+
+# ----------------------------------------------------------------------------------------------
+# Kit models of the bench
+# ----------------------------------------------------------------------------------------------
+
+FLOP = """\
+module sg13g2_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
+\toutput Q, Q_N;
+\tinput CLK, D, RESET_B;
+\treg notifier;
+\twire int_fwire_IQ, int_fwire_IQN, int_fwire_r, xcr_0;
+\tnot (int_fwire_r, RESET_B);
+\tbuf (xcr_0, 0);
+\tihp_dff_r (int_fwire_IQ, notifier, CLK, D, int_fwire_r, xcr_0);
+\tbuf (Q, int_fwire_IQ);
+\tnot (int_fwire_IQN, int_fwire_IQ);
+\tbuf (Q_N, int_fwire_IQN);
+endmodule
+"""
+INVERTER = "module sg13g2_inv_1 (Y, A);\n\toutput Y;\n\tinput A;\n\tnot (Y, A);\nendmodule\n"
+DELAYED  = f"buf #({blocksim.CLOCK_TO_Q}) ("
+
+
+def test_flip_flop_outputs_delayed():
+    text = blocksim.delayed_registers(INVERTER + FLOP, "kit.v")
+    assert text.count(DELAYED) == 2
+    assert f"{DELAYED}Q, int_fwire_IQ);" in text and f"{DELAYED}Q_N, int_fwire_IQN);" in text
+    assert text.startswith(INVERTER)
+    assert text.replace(DELAYED, "buf (") == INVERTER + FLOP
+
+
+def test_kit_flip_flops_delayed(tmp_path):
+    cells, primitives = blocksim.bench_models(tmp_path)
+    kit, kit_primitives = blocksim.kit_models()
+    text = cells.read_text()
+    assert cells.parent == tmp_path and primitives == kit_primitives
+    assert text.replace(DELAYED, "buf (") == kit.read_text()
+
+    modules = {match.group(1): match.group(0) for match in blocksim._MODULE.finditer(text)}
+    assert f"{DELAYED}Q, " in modules["sg13g2_dfrbpq_1"]
+    assert f"{DELAYED}Q, " in modules["sg13g2_dfrbp_1"] and f"{DELAYED}Q_N, " in modules["sg13g2_dfrbp_1"]
+    for name in ("sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_lgcp_1", "sg13g2_inv_1", "sg13g2_buf_1"):
+        assert DELAYED not in modules[name]
+
+
+@pytest.mark.parametrize("text, message", [
+    (INVERTER,                                            "no flip-flop"),
+    ("",                                                  "no flip-flop"),
+    (FLOP.replace("\tbuf (Q, int_fwire_IQ);\n", ""),      "drives Q from 0 buffers"),
+    (FLOP.replace("\tbuf (Q, int_fwire_IQ);\n", "\tbuf (Q, int_fwire_IQ);\n" * 2), "drives Q from 2 buffers"),
+    (FLOP.replace("\toutput Q, Q_N;\n", ""),              "declares no output"),
+    (FLOP.replace("endmodule\n", "") + INVERTER,          "without endmodule"),
+    (INVERTER + FLOP.replace("endmodule\n", ""),          "without endmodule"),
+], ids=["inverter_only", "empty", "q_unbuffered", "q_twice", "no_output", "flop_unended", "last_unended"])
+def test_bad_kit_models_fail(text, message):
+    with pytest.raises(InputError, match=message):
+        blocksim.delayed_registers(text, "kit.v")
+
+
+def test_bad_kit_models_exit_2(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "sg13g2_stdcell.v"
+    cells.write_text(INVERTER)
+    monkeypatch.setattr(blocksim, "kit_models", lambda: [cells, cells])
+    assert blocksim.main(["rtl", "--out", str(tmp_path / "run")]) == 2
+    error = capsys.readouterr().err
+    assert error == f"blocksim: kit models {cells}: no flip-flop\n"
 
 
 # ----------------------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 // roles.v: glue roles of the library's row cells
 // ----------------------------------------------------------------------------------------------
 
-// Kit cells stand in for zu_nand2_x1, zu_nor2_x1, zu_lat_x1 and zu_wcg_x1 until those are built.
+// Kit cells stand in for zu_nand2_x1, zu_nor2_x1, zu_wcg_x1 and zu_wld_x1 until those are built.
 // Each role names its stand-in once, here.
 
 `timescale 1ns/1ps
@@ -34,6 +34,15 @@ module zu_decode4 (
 endmodule
 
 // ----------------------------------------------------------------------------------------------
+// Write-data hold latch
+// ----------------------------------------------------------------------------------------------
+
+// Transparent while WL is high, QN = !D
+module zu_hold_latch (input WL, input WLB, input D, output QN);
+  zu_lat_x1 latch (.D(D), .WL(WL), .WLB(WLB), .QN(QN));
+endmodule
+
+// ----------------------------------------------------------------------------------------------
 // Stand-ins
 // ----------------------------------------------------------------------------------------------
 
@@ -45,9 +54,13 @@ module zu_nor2 (input A, input B, output Y);
   sg13g2_nor2_1 stand_in (.A(A), .B(B), .Y(Y));
 endmodule
 
-// Transparent while CLK is low, so it holds through the high phase in which the array writes
-module zu_hold_latch (input CLK, input D, output Q);
-  sg13g2_dllrq_1 stand_in (.D(D), .GATE_N(CLK), .RESET_B(1'b1), .Q(Q));
+// Enable pair of the hold latches, open while CLK is low, so they hold through the high phase in
+// which the array writes. WLB is buffered from CLK rather than inverted from WL, because an
+// inverter would make WLB lag WL by a whole stage and let the pMOS of each pass gate take the next
+// data.
+module zu_hold_enable (input CLK, output WL, output WLB);
+  sg13g2_inv_1 stand_in_wl  (.A(CLK), .Y(WL));
+  sg13g2_buf_1 stand_in_wlb (.A(CLK), .X(WLB));
 endmodule
 
 // Enable caught while CLK is low, then ANDed with CLK

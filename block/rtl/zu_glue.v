@@ -49,10 +49,18 @@ module zu_glue (
 
   zu_clock_gate write_clock_gate (.CLK(CLK), .EN(write_enable), .GCLK(ARRAY_CLK));
 
+  // The hold latches invert, so they take the complement of the registered write data and pass
+  // the data itself to ARRAY_WDATA.
+  wire       hold_wl;
+  wire       hold_wlb;
+  wire [7:0] write_data_n = ~write_data;
+
+  zu_hold_enable hold_enable (.CLK(CLK), .WL(hold_wl), .WLB(hold_wlb));
+
   genvar index;
   generate
     for (index = 0; index < 8; index = index + 1) begin : hold
-      zu_hold_latch latch (.CLK(CLK), .D(write_data[index]), .Q(ARRAY_WDATA[index]));
+      zu_hold_latch latch (.WL(hold_wl), .WLB(hold_wlb), .D(write_data_n[index]), .QN(ARRAY_WDATA[index]));
     end
   endgenerate
 

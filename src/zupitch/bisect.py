@@ -35,7 +35,7 @@ def bisect(trial, failing, working, steps=STEPS):
     Any other return is an undecided run. The working end is the result, so it always lies on
     the side that a simulation has shown to work.
     """
-    if not (isinstance(steps, int) and steps >= 1):
+    if isinstance(steps, bool) or not (isinstance(steps, int) and steps >= 1):
         raise InputError(f"bisection steps {steps!r}: need a whole number of at least 1")
     if not (math.isfinite(failing) and math.isfinite(working)):
         raise InputError(f"bisection ends {failing:g} and {working:g}: not finite")

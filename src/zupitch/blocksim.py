@@ -13,10 +13,12 @@ from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT        = Path(__file__).resolve().parents[2]
 RTL         = [ROOT / "block" / "rtl" / name for name in ("zu_glue.v", "roles.v", "mux.v")]
-CELL_MODELS = [ROOT / "cells" / "zu_rmux_x1" / "zu_rmux_x1.v"]
+CELL_MODELS = [ROOT / "cells" / name / f"{name}.v" for name in ("zu_rmux_x1", "zu_lat_x1")]
 BENCH       = [ROOT / "block" / "sim" / name for name in ("array_model.v", "zu_glue_bench.v")]
 KIT_MODELS  = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
 KIT_FILES   = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+BENCH_CELLS = "kit_cells.v"    # the bench's copy of the kit's cell models
+CLOCK_TO_Q  = 0.01             # ns, the finest step of the kit's timescale
 GENERATOR   = "python -m zupitch.blocksim"
 DESIGN      = "zu_glue"
 TOP         = "zu_glue_bench"
@@ -36,6 +38,9 @@ FAILED = 1
 PHYSICAL_MODELS = "physical_cells.v"
 EMPTY_CELLS     = ("zu_end",)
 
+_MODULE   = re.compile(r"^module\s+(\w+)\b.*?^endmodule\b", re.M | re.S)
+_REGISTER = re.compile(r"^\s*ihp_dff\w*\s*\(", re.M)
+_OUTPUT   = re.compile(r"^\s*output\s+([\w\s,]+);", re.M)
 _SUMMARY  = re.compile(r"cycles (\d+) writes (\d+) reads (\d+) mismatches (\d+) seed (-?\d+)")
 _MISMATCH = re.compile(r"mismatch cycle \d+ raddr \d+ expected [0-9a-fA-FxXzZ]{2} got [0-9a-fA-FxXzZ]{2}")
 
@@ -65,6 +70,47 @@ def kit_models():
         if not path.is_file():
             raise InputError(f"kit models {path}: no such file")
     return paths
+
+
+def delayed_registers(text, source):
+    """The kit's cell models with a clock-to-Q delay on every output of each flip-flop."""
+    registers = 0
+
+    def delay(match):
+        nonlocal registers
+        name, body = match.group(1), match.group(0)
+        if not _REGISTER.search(body):
+            return body
+        ports = [port for line in _OUTPUT.findall(body) for port in re.split(r"[\s,]+", line) if port]
+        if not ports:
+            raise InputError(f"kit models {source}: flip-flop {name} declares no output")
+        for port in ports:
+            body, count = re.subn(rf"^(\s*)buf\s*\(\s*{port}\s*,", rf"\g<1>buf #({CLOCK_TO_Q}) ({port},", body,
+                                  flags=re.M)
+            if count != 1:
+                raise InputError(f"kit models {source}: flip-flop {name} drives {port} from {count} buffers, "
+                                 f"1 expected")
+        registers += 1
+        return body
+
+    if len(_MODULE.findall(text)) != len(re.findall(r"^module\b", text, re.M)):
+        raise InputError(f"kit models {source}: a module without endmodule")
+    delayed = _MODULE.sub(delay, text)
+    if registers == 0:
+        raise InputError(f"kit models {source}: no flip-flop")
+    return delayed
+
+
+def bench_models(out_dir):
+    """The kit's models as the bench reads them, the cells as a copy in out_dir."""
+    cells, primitives = kit_models()
+
+    # Give every kit flip-flop a small clock-to-Q delay. In a zero-delay run of a netlist the
+    # registers' outputs and the hold latches' enable otherwise change in the same time step, and
+    # which comes first depends on the buffers of the clock tree in front of each.
+    copy = out_dir / BENCH_CELLS
+    copy.write_text(delayed_registers(cells.read_text(errors="replace"), cells))
+    return [copy, primitives]
 
 
 def design_sources(netlist, out_dir):
@@ -112,7 +158,7 @@ def simulate(sources, out_dir, cycles, seed):
     image.unlink(missing_ok=True)
     compile_log = out_dir / "compile.log"
     command = [iverilog, "-g2005", "-s", TOP, "-o", str(image), *map(str, sources)]
-    for path in kit_models():
+    for path in bench_models(out_dir):
         command += ["-l", str(path)]
     result = files.run_logged("iverilog", command, out_dir, None, compile_log, COMPILE_TIMEOUT_S)
     if result.returncode != 0 or not image.is_file():

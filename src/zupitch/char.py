@@ -46,6 +46,7 @@ KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C", "ss": "sg13g2_stdcell_slow_
 class Arc:
     pin:     str
     sense:   str
+    kind:    str = "combinational"
     delay:   dict = field(default_factory=dict)      # edge -> 7 x 7 ns
     slew:    dict = field(default_factory=dict)
     energy:  dict = field(default_factory=dict)      # edge -> 7 x 7 pJ
@@ -71,7 +72,7 @@ class Cell:
 # Inputs of a cell
 # ----------------------------------------------------------------------------------------------
 
-def _area(lef_path):
+def area_of(lef_path):
     try:
         text = Path(lef_path).read_text()
     except OSError as exc:
@@ -82,7 +83,7 @@ def _area(lef_path):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def _netlist(folder, cell):
+def netlist_path(folder, cell):
     path = Path(folder) / "extracted" / f"{cell}.spice"
     if not path.is_file():
         raise InputError(f"extracted netlist {path}: missing; run `signoff extract` first")
@@ -109,9 +110,9 @@ def _edges(slew_ns, load_pf, path_ohm):
                 step_ps=step * 1e3)
 
 
-def arc_deck(cell, corner, header, names, case, slew_ns, load_pf, path_ohm, vdd):
+def arc_deck(cell, corner, header, names, case, slew_ns, load_pf, path_ohm, vdd, output=worstpath.OUTPUT):
     """One ngspice deck of one input state, one input slew and one load."""
-    mapping = {"VDD": "vdd0", "VSS": "0", worstpath.OUTPUT: "y0", case.pin: "in0"}
+    mapping = {"VDD": "vdd0", "VSS": "0", output: "y0", case.pin: "in0"}
     mapping.update({pin: f"held_{pin}" for pin, _ in case.held})
     loads = [dict(index=0, pf=f"{load_pf:g}", nodes=worstpath.nodes(names, mapping))]
     high, low = SLEW_HIGH / 100 * vdd, SLEW_LOW / 100 * vdd
@@ -230,7 +231,7 @@ def leak_values(log, states, vdd):
 # One cell at one corner
 # ----------------------------------------------------------------------------------------------
 
-def _run(sim, run_dir, deck_text):
+def run_deck(sim, run_dir, deck_text):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     return spice.run(sim, run_dir, "deck.sp", deck_text)
@@ -240,7 +241,7 @@ def characterise(folder, cell, corner, pool, sim, work):
     """Tables of one cell at one corner. The runs go to the pool, each in its own folder."""
     folder = Path(folder)
     spec = cells.recipe(cell)
-    area = _area(folder / "cells" / cell / f"{cell}.lef")
+    area = area_of(folder / "cells" / cell / f"{cell}.lef")
     if spec.get("tap"):
         return Cell(cell, area, tap=True)
 
@@ -248,7 +249,7 @@ def characterise(folder, cell, corner, pool, sim, work):
     function, stages, _ = logic.core(expression)
     if stages != 1:
         raise InputError(f"cell {cell}: the characteriser takes single-stage gates")
-    netlist = _netlist(folder, cell)
+    netlist = netlist_path(folder, cell)
     names = worstpath.ports(netlist, cell)
     vdd = calib.CORNERS[corner].vdd
     header = calib.model_header(corner, netlist)
@@ -265,9 +266,9 @@ def characterise(folder, cell, corner, pool, sim, work):
             for load, load_pf in enumerate(LOADS_PF):
                 deck = arc_deck(cell, corner, header, names, case, slew_ns, load_pf, path_ohm, vdd)
                 run_dir = work / cell / corner / f"{case.index}_s{s}_l{load}"
-                jobs[case.index, s, load] = pool.submit(_run, sim, run_dir, deck)
+                jobs[case.index, s, load] = pool.submit(run_deck, sim, run_dir, deck)
     leak_dir = work / cell / corner / "leak"
-    leak_job = pool.submit(_run, sim, leak_dir, leak_deck(cell, corner, header, names, inputs, vdd))
+    leak_job = pool.submit(run_deck, sim, leak_dir, leak_deck(cell, corner, header, names, inputs, vdd))
 
     cases_by_index = {case.index: case for case in found}
     points = {}
@@ -308,23 +309,39 @@ def _row(values):
     return ", ".join(f"{value:.6g}" for value in values)
 
 
+def table_rows(table):
+    return [_row(row) for row in table]
+
+
+def arc_tables(arc):
+    return dict(pin=arc.pin, sense=arc.sense, kind=arc.kind,
+                cell_rise=table_rows(arc.delay["rise"]), cell_fall=table_rows(arc.delay["fall"]),
+                rise_transition=table_rows(arc.slew["rise"]), fall_transition=table_rows(arc.slew["fall"]),
+                rise_power=table_rows(arc.energy["rise"]), fall_power=table_rows(arc.energy["fall"]))
+
+
+def pin_entry(name, capacitance, clock=False, checks=()):
+    rise, fall = capacitance
+    return dict(name=name, rise=f"{rise:.6g}", fall=f"{fall:.6g}", capacitance=f"{(rise + fall) / 2:.6g}",
+                clock=clock, checks=list(checks))
+
+
+def _gate_entry(cell):
+    return dict(name=cell.name, area=f"{cell.area_um2:.6g}", tap=cell.tap, output=worstpath.OUTPUT,
+                leakage=f"{cell.leakage_pw:.6g}",
+                states=[dict(when=when, value=f"{value:.6g}") for when, value in cell.leakage],
+                function=cell.function, latch=None,
+                pins=[pin_entry(pin, cell.capacitance[pin]) for pin in cell.inputs],
+                arcs=[arc_tables(arc) for arc in cell.arcs])
+
+
 def liberty_text(corner, characterised):
+    from zupitch import seqchar
+
     setup = calib.CORNERS[corner]
     name = f"{LIBRARY}_{corner}"
-    rows = lambda table: [_row(row) for row in table]
-    cells_out = []
-    for cell in characterised:
-        arcs = [dict(pin=arc.pin, sense=arc.sense,
-                     cell_rise=rows(arc.delay["rise"]), cell_fall=rows(arc.delay["fall"]),
-                     rise_transition=rows(arc.slew["rise"]), fall_transition=rows(arc.slew["fall"]),
-                     rise_power=rows(arc.energy["rise"]), fall_power=rows(arc.energy["fall"]))
-                for arc in cell.arcs]
-        pins = [dict(name=pin, rise=f"{cell.capacitance[pin][0]:.6g}", fall=f"{cell.capacitance[pin][1]:.6g}",
-                     capacitance=f"{sum(cell.capacitance[pin]) / 2:.6g}") for pin in cell.inputs]
-        cells_out.append(dict(name=cell.name, area=f"{cell.area_um2:.6g}", tap=cell.tap,
-                              leakage=f"{cell.leakage_pw:.6g}",
-                              states=[dict(when=when, value=f"{value:.6g}") for when, value in cell.leakage],
-                              function=cell.function, pins=pins, arcs=arcs))
+    cells_out = [seqchar.liberty_entry(cell) if isinstance(cell, seqchar.Latch) else _gate_entry(cell)
+                 for cell in characterised]
     return spice.template(TEMPLATE).render(
         library   = name,
         generator = GENERATOR,
@@ -337,24 +354,45 @@ def liberty_text(corner, characterised):
         slew_high = SLEW_HIGH,
         slews     = _row(SLEWS_NS),
         loads     = _row(LOADS_PF),
+        grid      = _row(seqchar.GRID_SLEWS_NS),
         max_load  = f"{LOADS_PF[-1]:g}",
         max_slew  = f"{SLEWS_NS[-1]:g}",
         cells     = cells_out,
     )
 
 
-def specify_delays(library, cell):
-    """Rise and fall delay of every input to Y, read from the Liberty file at the stated point."""
+def specify_delays(library, cell, output=worstpath.OUTPUT):
+    """Rise and fall delay of every arc to the output, read from the Liberty file at the stated point."""
     group = library.one("cell", cell)
-    output = group.one("pin", worstpath.OUTPUT)
+    pin = group.one("pin", output)
     slew, load = SLEWS_NS[SPECIFY[0]], LOADS_PF[SPECIFY[1]]
     delays = {}
-    for timing in output.find("timing"):
-        pin = timing.attrs.get("related_pin")
+    for timing in pin.find("timing"):
+        related = timing.attrs.get("related_pin", "").strip('"')
         rise = liberty.Table.of(timing.one("cell_rise")).lookup(slew, load)
         fall = liberty.Table.of(timing.one("cell_fall")).lookup(slew, load)
-        delays[pin] = (rise, fall)
+        delays[related] = (rise, fall)
     return delays
+
+
+def specify_checks(library, cell, data, enable):
+    """Setup and hold of each data edge and the enable's pulse width, read from the Liberty file with
+    both slews at the stated point."""
+    group = library.one("cell", cell)
+    slew = SLEWS_NS[SPECIFY[0]]
+    checks = {}
+    for timing in group.one("pin", data).find("timing"):
+        kind = timing.attrs.get("timing_type", "").split("_")[0]
+        for edge in ("rise", "fall"):
+            checks[kind, edge] = liberty.Table.of(timing.one(f"{edge}_constraint")).lookup(slew, slew)
+    for timing in group.one("pin", enable).find("timing"):
+        if timing.attrs.get("timing_type") == "min_pulse_width":
+            checks["width"] = liberty.Profile.of(timing.one("rise_constraint")).lookup(slew)
+    expected = {(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")} | {"width"}
+    if set(checks) != expected:
+        raise InputError(f"Liberty cell {cell}: setup, hold and width groups {sorted(map(str, checks))}, "
+                         f"not {sorted(map(str, expected))}")
+    return checks
 
 
 # ----------------------------------------------------------------------------------------------
@@ -371,6 +409,8 @@ def _write(path, text):
 
 def run(folder, corners, names=None, workers=None):
     """Characterise every cell at every corner and write folder/lib and the Verilog models."""
+    from zupitch import seqchar
+
     folder = Path(folder)
     for corner in corners:
         if corner not in calib.CORNERS:
@@ -382,13 +422,17 @@ def run(folder, corners, names=None, workers=None):
         names = sorted(path.name for path in cell_dir.iterdir() if path.is_dir() and not path.name.startswith("."))
     if not names:
         raise InputError(f"{cell_dir}: no cells to characterise")
+    latches = set()
     for name in names:
         spec = cells.recipe(name)
         if "stage" in spec:
-            raise InputError(f"cell {name}: a multi-stage cell; its sequential characterisation is not "
-                             "built yet, so leave it out of --cells")
+            if spec.get("model") != "latch":
+                raise InputError(f"cell {name}: a multi-stage cell of model {spec.get('model')!r}; the "
+                                 "characteriser takes gates and latches")
+            seqchar.roles_of(name)
+            latches.add(name)
         if not spec.get("tap"):
-            _netlist(folder, name)
+            netlist_path(folder, name)
 
     sim = spice.simulator()
     work = folder / "char"
@@ -399,7 +443,8 @@ def run(folder, corners, names=None, workers=None):
                 characterised = []
                 for name in names:
                     start = time.monotonic()
-                    characterised.append(characterise(folder, name, corner, pool, sim, work))
+                    measure = seqchar.characterise if name in latches else characterise
+                    characterised.append(measure(folder, name, corner, pool, sim, work))
                     print(f"char {name} {corner}: {time.monotonic() - start:.1f} s", flush=True)
                 text = liberty_text(corner, characterised)
                 written.append(_write(folder / "lib" / f"{LIBRARY}_{corner}.lib", text))
@@ -414,7 +459,15 @@ def run(folder, corners, names=None, workers=None):
             spec = cells.recipe(name)
             if spec.get("tap"):
                 continue
-            text = views.verilog(name, cells.GATES[spec["gate"]], delays=specify_delays(library, name),
-                                 source=f"lib/{LIBRARY}_{SPECIFY_LIB}.lib")
+            source = f"lib/{LIBRARY}_{SPECIFY_LIB}.lib"
+            if name in latches:
+                roles = seqchar.roles_of(name)
+                ports = worstpath.ports(netlist_path(folder, name), name)
+                timing = dict(delays=specify_delays(library, name, roles.output),
+                              checks=specify_checks(library, name, roles.data, roles.enable))
+                text = views.stage_verilog(name, spec, ports, timing=timing, source=source)
+            else:
+                text = views.verilog(name, cells.GATES[spec["gate"]], delays=specify_delays(library, name),
+                                     source=source)
             written.append(_write(cell_dir / name / f"{name}.v", text))
     return written

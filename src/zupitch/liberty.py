@@ -143,6 +143,43 @@ class Table:
         return low + (high - low) * fi
 
 
+@dataclass(frozen=True)
+class Profile:
+    """A table over index_1 only, such as a pulse width or a passive power."""
+
+    index_1: tuple
+    values:  tuple
+
+    @classmethod
+    def of(cls, group):
+        def numbers(text):
+            return tuple(float(item) for item in text.replace(",", " ").split())
+        try:
+            index_1 = numbers(group.one("index_1").args[0])
+            rows = [numbers(row) for row in group.one("values").args]
+        except (ValueError, IndexError) as exc:
+            raise InputError(f"Liberty table {group.kind}: {exc}") from None
+        if group.find("index_2"):
+            raise InputError(f"Liberty table {group.kind}: index_2 in a table over index_1 only")
+        if len(rows) != 1 or len(rows[0]) != len(index_1):
+            raise InputError(f"Liberty table {group.kind}: {sum(map(len, rows))} values in {len(rows)} rows "
+                             f"for {len(index_1)} points")
+        if len(index_1) < 2:
+            raise InputError(f"Liberty table {group.kind}: axis of one point cannot be interpolated")
+        if any(b <= a for a, b in zip(index_1, index_1[1:])):
+            raise InputError(f"Liberty table {group.kind}: index_1 does not rise strictly")
+        return cls(index_1, rows[0])
+
+    def lookup(self, point):
+        """Linear value between axis points. A point outside the axis is refused."""
+        axis = self.index_1
+        if not axis[0] <= point <= axis[-1]:
+            raise InputError(f"point {point:g} outside index_1 {axis[0]:g} to {axis[-1]:g}")
+        index = min(bisect.bisect_right(axis, point) - 1, len(axis) - 2)
+        share = (point - axis[index]) / (axis[index + 1] - axis[index])
+        return self.values[index] + (self.values[index + 1] - self.values[index]) * share
+
+
 def _bracket(axis, value):
     if len(axis) == 1:
         raise InputError("axis of one point cannot be interpolated")
