@@ -392,8 +392,10 @@ def enable_deck(bench, slew_ns, load_pf):
     times = enable_timeline(bench, slew_ns, load_pf)
     vdd = bench.vdd
     enable = _points(1, times["enable"])
+    # Take the time step from the output's own edge. The output switches once the pass gate opens, in
+    # a fraction of a slow enable ramp, and a step scaled by the ramp left its slew 3% long.
     tau = char.PATH_MARGIN * bench.rstar_ohm * (load_pf + char.SELF_LOAD_PF) * 1e-3
-    step = (ramp(slew_ns) + 2.2 * tau) * 1e3 / char.EDGE_POINTS
+    step = 2.2 * tau * 1e3 / char.EDGE_POINTS
     first, second = ("rise", "fall") if bench.roles.inverts else ("fall", "rise")
     edges = {"rise": (f"{char.SLEW_LOW / 100 * vdd:g}", f"{char.SLEW_HIGH / 100 * vdd:g}"),
              "fall": (f"{char.SLEW_HIGH / 100 * vdd:g}", f"{char.SLEW_LOW / 100 * vdd:g}")}
