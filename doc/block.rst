@@ -75,20 +75,34 @@ The block's ports are given below. The ports named ARRAY are the pins of the arr
 ---------
 
 WE, WADDR, WDATA and RADDR are registered at each rising edge of CLK. The write address is decoded to
-ARRAY_WE, and eight hold latches, transparent while CLK is low, pass the registered write data to
-ARRAY_WDATA and hold it while CLK is high. The write-clock gate catches the registered write enable
-while CLK is low, so ARRAY_CLK is high in the high phase after the next edge. In that phase the array's
-word clock gate of the selected word is open, and the word's latches take ARRAY_WDATA.
+ARRAY_WE, and eight hold latches pass the registered write data to ARRAY_WDATA while CLK is low and
+hold it while CLK is high. The write-clock gate catches the registered write enable while CLK is low,
+so ARRAY_CLK is high in the high phase after the next edge. In that phase the array's word clock gate
+of the selected word is open, and the word's latches take ARRAY_WDATA.
+
+Each hold latch is a zu_lat_x1, the array's bit latch, which is transparent while WL is high and gives
+QN = !D. Its D input takes the complement of the registered write data bit, so QN drives ARRAY_WDATA
+with the data itself, which is what the array's write bitlines carry. In the RTL one pair of kit cells
+drives WL and WLB of all eight latches. An sg13g2_inv_1 gives WL = !CLK and an sg13g2_buf_1 gives
+WLB = CLK, both from CLK, so WL and WLB cross near the same time. WLB taken from WL through an inverter
+would lag by a whole stage, and the pMOS of each pass gate would then pass the next data after WL has
+fallen. The two kit cells stand in for zu_wld_x1 until it is built. Until the macro is placed, the
+latches are enabled by CLK alone.
+
+The flow treats WL and WLB as clock nets. Placement removes the buffer, because it only repeats CLK,
+and the clock tree then drives WLB from its leaves. The flow gives each latch an inverter of its
+own on WL. WLB therefore rises one inverter delay before WL falls, which is the safe order for the hold
+of D, while the SDC's hold uncertainty on WL covers a WLB that would rise late.
 
 The write data is registered on the same edge as the write address and enable. The hold latches
 therefore pass the data of the write that the array takes after the next edge, and a word written at
 one edge is never given the data of the following cycle.
 
-The hold latches open again when CLK falls, and the next write's data reaches ARRAY_WDATA one latch
-delay later. The selected word's latches close only when its word clock falls, after the write-clock
-gate, the CLK driver, the array's word clock gate and its word-line driver. Whether the word keeps its
-data is therefore a hold check of WDATA against the array's CLK. The block's SDC does not state it, and
-it is judged once the macro's Liberty is in the block.
+The hold latches open again when CLK falls, and the next write's data reaches ARRAY_WDATA one inverter
+and one latch delay later. The selected word's latches close only when its word clock falls, after the
+write-clock gate, the CLK driver, the array's word clock gate and its word-line driver. Whether the word
+keeps its data is therefore a hold check of WDATA against the array's CLK. The block's SDC does not
+state it, and it is judged once the macro's Liberty is in the block.
 
 3.2 Read
 --------
@@ -122,8 +136,11 @@ signoff/pending. The roles are given below.
      - zu_end
      - zu_end
    * - Write-data hold latches, 8
-     - sg13g2_dllrq_1
-     - zu_lat_x1 (release step 4)
+     - zu_lat_x1
+     - zu_lat_x1
+   * - WL and WLB of the hold latches
+     - sg13g2_inv_1 and sg13g2_buf_1
+     - zu_wld_x1 (release step 5)
    * - Write-clock gate
      - sg13g2_lgcp_1
      - zu_wcg_x1 (release step 4)
@@ -137,8 +154,8 @@ signoff/pending. The roles are given below.
      - the flow's own buffers
      - zu_wld_x2 and zu_wld_x1 (release step 5)
 
-The mux and the stand-ins are instantiated in the RTL, so synthesis keeps them. The kit's
-sg13g2_a22oi_1 is on the block's list of cells not to use, so neither ABC nor the resizer puts the
+The mux, the hold latches and the stand-ins are instantiated in the RTL, so synthesis keeps them. The
+kit's sg13g2_a22oi_1 is on the block's list of cells not to use, so neither ABC nor the resizer puts the
 kit's AOI22 in place of zu_rmux_x1.
 
 5. Flow
@@ -156,6 +173,8 @@ check. The settings that differ from the platform's are given below.
      - Value
    * - Clock period
      - 5.0 ns, with input and output delays of 20% of the period
+   * - Hold uncertainty
+     - 64 ps on the WL pins of the hold latches, for a late WLB
    * - Utilisation of the floorplan
      - 40% of the synthesised netlist, core margin 4 um
    * - Placement density
@@ -189,12 +208,13 @@ sg13g2_decap_8 although they hold devices, which would fail LVS.
 6.1 Sign-off
 ------------
 
-``signoff run signoff/zupitch.toml --only routed`` on the block of commit b0aa787 found no DRC
-violation in the kit's KLayout deck, matched 1514 devices in LVS, and found zu_rmux_x1 and zu_end used
-as now drawn. The routed check passed in the same way in both CI runs of the CI budget, section 1.
-The sign-off does not judge the block's timing, antennas or density. The flow's timing report of the same run gives a worst setup slack of 1.00 ns and a worst
-hold slack of 0.25 ns at the 5.0 ns period on the typical corner, and its antenna check found no
-violation. Metal density and fill are not checked.
+``signoff run signoff/zupitch.toml --only routed`` on the block of ``make block`` on commit 5bcc76d,
+with zu_lat_x1 as the hold latches, found no DRC violation in the kit's KLayout deck, matched 1422
+devices in LVS, and found zu_rmux_x1, zu_lat_x1 and zu_end used as now drawn. The sign-off does not
+judge the block's timing, antennas or density. The flow's timing report of the same run gives a worst setup slack of
+1.06 ns and a worst hold slack of 0.16 ns at the 5.0 ns period on the typical corner. The worst hold
+path ends at the D pin of a hold latch and carries the 64 ps of hold uncertainty on WL. The flow's
+antenna check found no violation. Metal density and fill are not checked.
 
 6.2 Simulation
 --------------
@@ -203,33 +223,33 @@ violation. Metal density and fill are not checked.
 Icarus, with the zero-delay models of the library's cells and of the kit's cells. The bench first writes
 every word, then writes address 3 with A5 and address 4 with 5A on the next edge and reads both back, and
 then runs random writes and reads with new write data in every cycle, 4,000 cycles from seed 20261220.
-RDATA is compared with the reference 4.5 ns after each edge. The RTL and the routed netlist of the runs
-in section 6.3 both made 2,006 writes and a read in every cycle, with no mismatch. The fault
-wdata_register_dropped removes the write-data register, and the RTL run then mismatches on every read.
+RDATA is compared with the reference 4.5 ns after each edge.
 
-The array model takes WE and WDATA 1 ps late, which stands for the hold time of the real array. The
-zero-delay run of the routed netlist also depends on the order in which the simulator takes the events
-of a clock edge. In the routed netlist the hold latches hang on the same leaves of the clock tree as
-the registers, so a latch takes the edge in the same step as the registers and closes before their new
-outputs reach it, as it does in silicon. A tree that put the latches several buffers behind the
-registers would fail this run with no fault in the design. Hold is judged by the flow's timing
-analysis, and this run judges the logic.
+The RTL and the routed netlist of section 6.1, both with zu_lat_x1 as the hold latches, each made
+2,006 writes and a read in every cycle, with no mismatch. The fault wdata_register_dropped removes the
+write-data register, and the RTL run then mismatches on every read.
+
+The array model takes WE and WDATA 1 ps late, which stands for the hold time of the real array. The hold
+latches close as WL falls, one inverter after the rising edge of CLK that also updates the registers,
+and a zero-delay run must still close them before the new data reaches D. In the RTL the registers are
+updated only after every gate of the edge has settled, by the scheduling rules of Verilog, so the
+latches close first. In a netlist the registers are the kit's flip-flops, whose outputs change in the
+same time step as the clock tree, and the order would depend on the buffers that the clock tree puts in
+front of the registers and of WL. The bench therefore reads a copy of the kit's models in which the
+outputs of every flip-flop switch 10 ps late, the finest step of the kit's timescale, as is customary in
+zero-delay gate-level runs. A test netlist whose WL lies six buffers deeper in the clock tree than the
+registers passes with this copy and mismatches with the kit's models as they are. The zero-delay model
+of zu_lat_x1 follows WL alone, so the run does not see the skew of WLB, which the skewed hold of the
+zu_lat_x1 datasheet, section 5, covers. Hold is judged by the flow's timing analysis, and this run
+judges the logic.
 
 6.3 Routing, area and cells
 ---------------------------
 
-The figures below come from ``make block`` and ``make block-control`` on 8 cores on commit b0aa787,
-read by ``make block-report``. The control run is the same block with the kit's sg13g2_a22oi_1 as the
-bypass mux. Both runs routed to no violation in six iterations, and the block's wire is 2% longer than
-the control's.
-
-Iterations 1 and 2 of the block left more violations than those of the control run, and its detailed
-routing took longer. Detailed routing was run once more on the global route of each run, with a
-violation report after every iteration (``DETAILED_ROUTE_ARGS="-drc_report_iter_step 1 -verbose 1"``),
-and it gave the same counts. In iteration 2 of the block, 7 of the violations lay at one place, the left
-edge of one zu_rmux_x1, as a Metal2 short and spacing between its output net and WADDR[0]. The other
-violations of the block and every one of the control run lay at kit cells, and from iteration 3 on none
-lay at a zu_rmux_x1.
+The figures below come from ``make block`` and ``make block-control`` on 8 cores on commit 5bcc76d, with
+zu_lat_x1 as the hold latches in both, read by ``make block-report``. The control run is the same block with the kit's
+sg13g2_a22oi_1 as the bypass mux, and zu_rmux_x1 is left out of its synthesis. Both runs routed to no
+violation in four iterations, and the block's wire is 3% shorter than the control's.
 
 The floorplan is sized for 40% of the synthesised netlist. The tie cells and the zu_end of the tap script
 are added after it, and the buffers of placement and of the clock tree after that, which gives the

@@ -209,9 +209,9 @@ part is built yet.
 ====================================================
 
 The findings below were raised against the plan's bit latch, its write path and the CI budget, and
-the plan was changed for each. The bit latch zu_lat_x1 of release step 4 is drawn, and its benches
-run under the sign-off. Its sequential characterisation, the word-line drivers and the macro are not
-built yet, so several rows stay open.
+the plan was changed for each. The bit latch zu_lat_x1 of release step 4 is drawn and characterised,
+and its benches run under the sign-off. The word-line drivers and the macro are not built yet, so
+several rows stay open.
 
 .. list-table::
    :header-rows: 1
@@ -232,9 +232,10 @@ built yet, so several rows stay open.
        skew_hold_ps gives the hold with WLB late by the skew limit, and its excess over the Liberty
        hold becomes hold uncertainty in the block's SDC.
      - Partly. skew_hold_ps runs under the sign-off at tt and ss on the extracted zu_lat_x1, with
-       WLB 80 ps late. The Liberty hold comes with the sequential characterisation, and zu_wld_x1
-       and the block's SDC with release steps 4 and 5 (rows plan:command:char-sequential,
-       plan:cell:zu_wld_x1 and plan:block:stand_in_lat).
+       WLB 80 ps late. The Liberty hold of ``zupitch char`` is judged by the sign-off's arcs item.
+       block/zu_glue.sdc sets the excess, 64 ps, as hold uncertainty on the WL pins of the hold
+       latches, and the routed block's STA applies it. zu_wld_x1 comes with release step 5 (rows
+       plan:cell:zu_wld_x1, plan:block:stand_in_wld_hold and plan:spec:skew_hold_skew).
    * - DR18
      - high
      - WLR is a full-swing output of the macro that follows CLK, and the macro's Liberty had no arc

@@ -140,8 +140,8 @@ The hold SNM is taken on the whole cell by forcing X and reading QN, then forcin
 one ngspice run, so that a mismatch sample holds for both curves. The write bench and the skewed hold
 bisect in 12 steps between a failing and a working time, with 50 ps edges on WL, WLB and D. A late WLB
 keeps the pMOS of the pass gate on, so it adds to the hold of D. The skew of 80 ps stands in for the
-skew limit of the word-line driver, which is not drawn yet, and the excess of skew_hold_ps over the
-Liberty hold becomes hold uncertainty in the block's SDC once the latch has its Liberty.
+skew limit of the word-line driver, which is not drawn yet. The excess of skew_hold_ps over the
+Liberty hold of section 6 is the hold uncertainty on the WL pins of the glue block's hold latches.
 
 Each figure is compared once in the unit tests. tests/test_holdsnm.py holds the butterfly within 5% of
 Seevinck's noise-source method on a cut-open copy of the schematic at tt, and a run of that bisection
@@ -152,7 +152,57 @@ and with the same bench on ideal word-line sources (tests/test_disturb.py). The 
 lat_feedback_swapped, with WL and WLB swapped on the clocked devices, leaves the feedback off while
 the latch holds and must fail hold_snm_mv.
 
-6. Comparison with sg13g2_dlhq_1
+6. Timing and power
+===================
+
+6.1 Characterisation
+--------------------
+
+The timing and power views of zu_lat_x1 are in lib/zupitch_tt.lib and lib/zupitch_ss.lib, written by
+``zupitch char`` from the netlist that ``signoff extract`` writes. The cell is a Liberty latch group
+(IQ, IQN) with enable WL and data D, and QN has the function IQN. WL and WLB switch together in every
+run, crossing 50% at the same time with the same slew.
+
+The output arcs take the 7 by 7 grid of slews and loads of the library's gates. D to QN is measured
+with the latch open. WL to QN is a rising_edge arc, measured as the latch opens onto a data level that
+it does not hold, once for each output edge, with D moved only while the latch is closed.
+
+Setup and hold of D are taken against the falling edge of WL, and the pulse width is the shortest high
+pulse of WL. Each is bisected in 12 steps between a failing and a working time, for each data edge, at
+the 3 by 3 grid of D and WL slews of 0.0186, 0.3294 and 2.5074 ns, with a load of 1 fF. A setup or a
+pulse width works when QN ends at the new value and passes 50% no later than 10% beyond its delay at a
+long setup or pulse. A hold works when QN never leaves a band of 10% of VDD around its old value and
+ends there. This is the criterion of the skewed-hold bench, so the two holds can be compared. The pulse
+width is the greater of the two data edges at each WL slew.
+
+Leakage is given for the four holding states, both stored values with D at both levels. Pin capacitance
+is the charge over the swing at a slew of 0.174 ns, for D with the latch open and for the enables as
+the mean over both stored values. The Verilog model carries the path delays and the setup, hold and
+width checks of the tt Liberty at slews of 0.0966 ns and a load of 0.0234 pF.
+
+One corner takes 712 ngspice runs. Setup takes 270, hold 252, pulse width 90, the output arcs 98 and
+leakage and capacitance 2. ``make views`` on commit ad4114b with 8 cores characterised the cell in
+81 s at tt and 78 s at ss.
+
+6.2 Figures
+-----------
+
+The lib files of that run give a setup of 57.1 ps for a rising D and 46.6 ps for a falling D at tt, at
+the least slews of the grid. At the same point the hold is -35.5 ps and -30.6 ps, and the pulse width
+is 64.6 ps. A slow WL lengthens the setup most. At a WL slew of
+2.5074 ns the setup of a rising D is 1878 ps at tt, because the pass gate weakens along the whole ramp
+and the delay grows by more than 10% long before WL crosses 50%.
+
+The hold of the skewed-hold bench with WLB on time, hold_ps, is a second simulation of the Liberty hold
+with another deck. At tt it gave -38.3 ps in the CI run of section 5, against -35.6 ps for the falling
+D and -41.0 ps for the rising D in the tt Liberty at the bench's 30 ps slews.
+
+The sign-off's arcs item simulates each table again at grid points of its own choosing. On the lib
+files of that run, ``signoff run signoff/zupitch.toml --only logic,liberty,arcs`` found the cell working
+at each setup, hold and pulse width and disturbed 30% short of it, and every delay and slew within
+0.9% of its ngspice runs, at tt and ss.
+
+7. Comparison with sg13g2_dlhq_1
 ================================
 
 The kit's sg13g2_dlhq_1 is a latch transparent while GATE is high, with a true output Q and input and
@@ -214,20 +264,31 @@ While the latch is open, its D input drives X and the inverter's gates through t
 loads the bitline more than the buffered D of the kit's cell. While it holds, D sees only the off pass
 gate. The write bitline of a column is loaded by one open latch and 15 closed ones.
 
-7. Bit pitch
+The timing figures below are read from both cells' Liberty files by ``make latch-compare``, which
+writes doc/latch_liberty.rst with ``python -m zupitch.compare --latch``. The files of zu_lat_x1 are those
+of section 6.2, and the kit's are its own of the same conditions. The stated slew lies between grid
+points of both cells' constraint tables, so setup, hold and pulse width are interpolated there.
+
+.. include:: latch_liberty.rst
+
+zu_lat_x1 takes a third of the kit cell's area, about a seventh of its energy and less than a sixth of
+its leakage, with the same delay from WL and a shorter delay from D, because it has no input or output
+buffer. Its setup is 18 ps longer at tt and 6 ps shorter at ss, and its hold is more negative. Its D pin loads the write bitline with nearly twice
+the kit cell's capacitance while the latch is open.
+
+8. Bit pitch
 ============
 
 A bit column of a word row holds one zu_lat_x1 and one read slot. The read slot is as wide as the
 widest gate of the read tree, zu_rmux_x1 at 6 sites, so the bit pitch is 12 sites, 5.76 um, and the
 area of one bit of a word row is 5.76 um by 3.78 um, 21.77 um2.
 
-8. Open items
+9. Open items
 =============
 
 The items below are open, each with its row on signoff/pending.
 
-- The Liberty of zu_lat_x1, with its setup, hold and pulse width, comes with the sequential
-  characterisation. Until then the sign-off's liberty and arcs items of the cell stay open.
-- The glue block places zu_lat_x1 as its write-data hold latches only once the cell has a Liberty.
+- The glue block's hold latches take WL from a kit inverter and WLB from the clock tree until
+  zu_wld_x1 exists.
 - The bitline disturb bench holds WL and WLB with an inverter of drive x1 until zu_wld_x1 exists,
   and the skewed hold takes WLB 80 ps late until the word-line driver's skew limit is measured.

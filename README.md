@@ -75,8 +75,9 @@ orders and beyond that as a seeded sample of 1e5 that starts with the order as w
 `zupitch char` simulates the netlists that `signoff extract` writes, never the schematics, with one
 single-threaded ngspice run per table point on a pool of as many workers as the machine has cores. It
 prints one line per cell and corner with its time. The tables are 7 input slews by 7 loads on the kit's
-axes, with delays from 50% to 50% and slews from 20% to 80% of VDD. `make lib` runs the extraction and
-`zupitch char build`.
+axes, with delays from 50% to 50% and slews from 20% to 80% of VDD. A latch also gets its setup, hold
+and enable pulse width, each bisected in 12 steps on a grid of 3 data slews by 3 enable slews, and a
+Liberty latch group. `make lib` runs the extraction and `zupitch char build`.
 
 The worked example below sizes an AOI21 in resistance mode.
 
@@ -99,9 +100,8 @@ The library of this release holds the cells below. All are row cells on CoreSite
 
 Their recipes are in cells/NAME/recipe.toml, and their LEF abstracts are committed in lef/. A recipe
 of a multi-stage cell lists its stages (a static gate, a pass gate or a clocked inverter), and
-`zupitch cell` places them on shared diffusion and routes them on poly and Metal1. zu_lat_x1 has no
-Liberty yet, because its setup, hold and pulse width come with the sequential characterisation. The
-datasheets and the comparison with the kit's cells are in doc/.
+`zupitch cell` places them on shared diffusion and routes them on poly and Metal1. The datasheets and
+the comparison with the kit's cells are in doc/.
 
 ## 5. Sign-off
 
@@ -154,7 +154,7 @@ The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, stages, maze, views, cells, calib, spice, worstpath, char, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, holdsnm, disturb, latchtime, latchstatic, bisect, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, stages, maze, views, cells, calib, spice, worstpath, char, seqchar, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, holdsnm, disturb, latchtime, latchstatic, bisect, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
 | block/ | the glue block: ORFS configuration, SDC, tap and supply-grid scripts, rtl/ the glue, control/ the control run's mux, sim/ the bench and array model, report.tcl, and pin_access/ the pin-access script |
 | benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser, zu_end's supply bench and the bit latch's benches |
