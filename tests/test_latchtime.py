@@ -331,7 +331,7 @@ def _run(argv, capsys):
     (["write-pulse", "--corner", "tt", "--netlist", str(CASES / "cli_cases.toml")], "no .subckt zu_lat_x1"),
     (["write-pulse", "--corner", "ff", "--netlist", str(SCHEMATIC)], "corner 'ff': unknown"),
     (["write-pulse", "--netlist", str(SCHEMATIC)], "no corner"),
-    (["write-pulse", "--cell", "nokit_dlhq_1", *AT_TT], "cell nokit_dlhq_1: the bench takes"),
+    (["write-pulse", "--cell", "nokit_dlhq_1", *AT_TT], "cell nokit_dlhq_1: no pin roles of a latch"),
     (["skew-hold", "--cell", "sg13g2_dlhq_1", *AT_TT], "needs a cell with"),
     (["write-pulse", "--cell", "sg13g2_dlhq_1", "--corner", "tt", "--netlist", str(KIT_SPICE),
       "--driver-netlist", "none.spice"], "driver netlist none.spice: no such file"),

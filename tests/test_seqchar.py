@@ -732,7 +732,7 @@ output   = "QN"
 @pytest.mark.parametrize("name, model, reason", [
     ("zu_twin_x1", 'model = "mux"', "cell zu_twin_x1: a multi-stage cell of model 'mux'"),
     ("zu_twin_x1", "", "cell zu_twin_x1: a multi-stage cell of model None"),
-    ("zu_twin_x1", 'model = "latch"', "cell zu_twin_x1: no latch roles"),
+    ("zu_twin_x1", 'model = "latch"', "cell zu_twin_x1: no pin roles of a latch"),
 ], ids=["mux", "no-model", "latch-without-roles"])
 def test_multi_stage_cell_refused(tmp_path, monkeypatch, name, model, reason):
     # Point cells.RECIPES at a temporary folder, as cells.recipe takes no folder of its own

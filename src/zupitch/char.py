@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zupitch import calib, cells, liberty, logic, spice, views, worstpath
+from zupitch import calib, cells, latchtime, liberty, logic, spice, views, worstpath
 from zupitch.errors import InputError, ToolError
 
 ROOT         = Path(__file__).resolve().parents[2]
@@ -190,19 +190,11 @@ def arc_point(log, case, slew_ns, load_pf, path_ohm, vdd):
         if abs(v[name] - expected) > SETTLED * vdd:
             raise ToolError(f"{case.label}, slew {slew_ns:g} ns, load {load_pf:g} pF: output at {v[name]:g} V "
                             f"at {name}, not settled", log=log)
-    for name in ("d_first", "d_second", "s_first", "s_second"):
-        if v[name] <= 0:
-            raise ToolError(f"measure {name}_0 = {v[name]:g} is not above zero", log=log)
+    check_positive(v, ("d_first", "d_second", "s_first", "s_second"), log)
 
     # Energy from the supply, less leakage and the load's charge
-    leak = -(v["i_before"] + v["i_after"]) / 2
-    energy = {}
-    for edge, charge, window in ((case.first, v["q_first"], first_window),
-                                 (case.second, v["q_second"], second_window)):
-        joules = -charge * vdd - leak * vdd * window * 1e-9
-        if edge == "rise":
-            joules -= load_pf * 1e-12 * vdd ** 2
-        energy[edge] = joules * 1e12
+    energy = edge_energies(v, ((case.first, v["q_first"], first_window),
+                               (case.second, v["q_second"], second_window)), vdd, load_pf)
 
     return Point(
         delay  = {case.first: v["d_first"] * 1e9, case.second: v["d_second"] * 1e9},
@@ -210,6 +202,25 @@ def arc_point(log, case, slew_ns, load_pf, path_ohm, vdd):
         energy = energy,
         charge = {"rise": -v["p_first"] / vdd * 1e12, "fall": v["p_second"] / vdd * 1e12},
     )
+
+
+def check_positive(values, names, log):
+    for name in names:
+        if values[name] <= 0:
+            raise ToolError(f"measure {name} = {values[name]:g} is not above zero", log=log)
+
+
+def edge_energies(values, windows, vdd, load_pf):
+    """Energy in pJ of each output edge from (edge, supply charge, window in ns): the charge times VDD,
+    less the leakage over the window and, for a rising output, the load's C·VDD²."""
+    leak = -(values["i_before"] + values["i_after"]) / 2
+    energy = {}
+    for edge, charge, window_ns in windows:
+        joules = -charge * vdd - leak * vdd * window_ns * 1e-9
+        if edge == "rise":
+            joules -= load_pf * 1e-12 * vdd ** 2
+        energy[edge] = joules * 1e12
+    return energy
 
 
 def slowest(values):
@@ -429,7 +440,7 @@ def run(folder, corners, names=None, workers=None):
             if spec.get("model") != "latch":
                 raise InputError(f"cell {name}: a multi-stage cell of model {spec.get('model')!r}; the "
                                  "characteriser takes gates and latches")
-            seqchar.roles_of(name)
+            latchtime.latch_roles(name)
             latches.add(name)
         if not spec.get("tap"):
             netlist_path(folder, name)
@@ -461,7 +472,7 @@ def run(folder, corners, names=None, workers=None):
                 continue
             source = f"lib/{LIBRARY}_{SPECIFY_LIB}.lib"
             if name in latches:
-                roles = seqchar.roles_of(name)
+                roles = latchtime.latch_roles(name)
                 ports = worstpath.ports(netlist_path(folder, name), name)
                 timing = dict(delays=specify_delays(library, name, roles.output),
                               checks=specify_checks(library, name, roles.data, roles.enable))

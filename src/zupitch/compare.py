@@ -240,14 +240,6 @@ def latch_summary(library, cell, roles, slew_ns, load_pf, clock_slew_ns=None):
     }
 
 
-def latch_roles(name):
-    found = latchtime.LATCHES.get(name)
-    if found is None:
-        raise InputError(f"cell {name}: no pin roles of a latch, the comparison takes "
-                         f"{' or '.join(latchtime.LATCHES)}")
-    return found
-
-
 # ----------------------------------------------------------------------------------------------
 # Latch reports
 # ----------------------------------------------------------------------------------------------
@@ -349,7 +341,7 @@ def _latch_rows(args, slew_ns, load_pf):
 
         # Name kit files without their folder, because PDK_ROOT differs between machines
         for cell, path, label in ((args.cell, own_path, str(own_path)), (args.kit_cell, kit_path, kit_path.name)):
-            roles, library = latch_roles(cell), liberty.read(path)
+            roles, library = latchtime.latch_roles(cell), liberty.read(path)
             try:
                 figures = latch_summary(library, cell, roles, slew_ns, load_pf)
             except InputError as exc:

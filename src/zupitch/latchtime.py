@@ -139,10 +139,10 @@ def step(edge_ps, at_ps, start, end):
 # Netlist
 # ----------------------------------------------------------------------------------------------
 
-def cell_latch(name):
+def latch_roles(name):
     found = LATCHES.get(name)
     if found is None:
-        raise InputError(f"cell {name}: the bench takes {' or '.join(LATCHES)}")
+        raise InputError(f"cell {name}: no pin roles of a latch, use {' or '.join(LATCHES)}")
     return found
 
 
@@ -423,7 +423,7 @@ def _arguments(argv):
 
 
 def prepare(args):
-    cell = cell_latch(args.cell)
+    cell = latch_roles(args.cell)
     if args.figure == "skew-hold" and not cell.complement:
         raise InputError(f"cell {cell.name}: skew-hold needs a cell with {LATCHES[DRIVER].enable} and "
                          f"{LATCHES[DRIVER].complement}")

@@ -443,19 +443,12 @@ def enable_point(log, bench, slew_ns, load_pf):
         if abs(v[name] - level * vdd) > SETTLED * vdd:
             raise ToolError(f"enable slew {slew_ns:g} ns, load {load_pf:g} pF: output at {v[name]:g} V at "
                             f"{name}, not settled", log=log)
-    for name in ("d_first", "d_second", "s_first", "s_second"):
-        if v[name] <= 0:
-            raise ToolError(f"measure {name} = {v[name]:g} is not above zero", log=log)
+    char.check_positive(v, ("d_first", "d_second", "s_first", "s_second"), log)
 
     # Energy from the supply, less leakage and the load's charge
-    leak = -(v["i_before"] + v["i_after"]) / 2
-    energy = {}
-    for edge, charge, window in ((first, v["q_first"], times["first_stop"] - times["first_start"]),
-                                 (second, v["q_second"], times["stop"] - times["second_start"])):
-        joules = -charge * vdd - leak * vdd * window * 1e-9
-        if edge == "rise":
-            joules -= load_pf * 1e-12 * vdd ** 2
-        energy[edge] = joules * 1e12
+    energy = char.edge_energies(v, ((first, v["q_first"], times["first_stop"] - times["first_start"]),
+                                    (second, v["q_second"], times["stop"] - times["second_start"])),
+                                vdd, load_pf)
     return char.Point(delay={first: v["d_first"] * 1e9, second: v["d_second"] * 1e9},
                       slew={first: v["s_first"] * 1e9, second: v["s_second"] * 1e9},
                       energy=energy, charge={})
@@ -501,19 +494,11 @@ def capacitance(charges, roles):
 KINDS = ("setup", "hold", "width")
 
 
-def roles_of(cell):
-    roles = latchtime.LATCHES.get(cell)
-    if roles is None:
-        raise InputError(f"cell {cell}: no latch roles; the sequential characteriser takes "
-                         f"{' or '.join(name for name in latchtime.LATCHES if name.startswith('zu_'))}")
-    return roles
-
-
 def bench_of(folder, cell, corner):
     spec = cells.recipe(cell)
     netlist = char.netlist_path(folder, cell)
     return Bench(cell, corner, calib.CORNERS[corner].vdd, tuple(calib.model_header(corner, netlist)),
-                 tuple(worstpath.ports(netlist, cell)), roles_of(cell), parse_value(spec["rstar"]))
+                 tuple(worstpath.ports(netlist, cell)), latchtime.latch_roles(cell), parse_value(spec["rstar"]))
 
 
 def grid_points(kind):
