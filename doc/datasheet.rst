@@ -250,7 +250,8 @@ and fall apart. The leakage is the static power from the supply and every input 
 states (all inputs low, all high, and A1 and B1 high alone), and the cell's figure is their mean. The
 energy of a transition is the charge from the supply times VDD, less the leakage over the same window
 and, for a rising output, less the load's C·VDD². The Verilog model carries path delays read from the tt
-Liberty at an input slew of 0.0966 ns and a load of 0.0234 pF.
+Liberty at an input slew of 0.0966 ns and a load of 0.0234 pF. The setup, hold and pulse width of the bit
+latch are given in the zu_lat_x1 datasheet, section 6.
 
 4. zu_end
 =========
