@@ -76,9 +76,10 @@ demo: cells
 	$(ZUPITCH) size '!(A*B+C)' --rn0 10k --rp0 20k --rstar 10k
 	$(ZUPITCH) size '!(D+A*(B+C))' --r 2.42
 
+# One pytest worker per core that the process may use
 pytest: | $(STAMP)
 	@start=$$(date +%s); \
-	  PYTHONPATH=src $(PYTHON) -m pytest -q tests; status=$$?; \
+	  PYTHONPATH=src $(PYTHON) -m pytest -q -n auto tests; status=$$?; \
 	  echo "time pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 worked: | $(STAMP)
