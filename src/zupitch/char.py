@@ -347,6 +347,7 @@ def _gate_entry(cell):
 
 
 def liberty_text(corner, characterised):
+    # Import the latch characteriser here, because it reads this module's axes as it loads
     from zupitch import seqchar
 
     setup = calib.CORNERS[corner]
@@ -420,6 +421,7 @@ def _write(path, text):
 
 def run(folder, corners, names=None, workers=None):
     """Characterise every cell at every corner and write folder/lib and the Verilog models."""
+    # Import the latch characteriser here, because it reads this module's axes as it loads
     from zupitch import seqchar
 
     folder = Path(folder)

@@ -3,8 +3,9 @@
 zupitch builds pitch-matched latch-array register files for the IHP SG13G2 process and the leaf
 cells that they are tiled from. Every static gate is sized for a set worst-case path resistance R*
 instead of minimum delay, so that the supply current peaks of the array stay low next to a receiver's
-LO chain. This release holds the sizing core, the single-stage gate generator, the first two
-library cells and the routed glue block that places them.
+LO chain. This release holds the sizing core, the generator of single-stage gates and stage lists,
+the library cells zu_rmux_x1, zu_lat_x1 and zu_end with their timing views, and the routed glue block
+that places them.
 
 ## 1. Set-up
 
@@ -53,7 +54,7 @@ this release are listed below.
 | `zupitch size EXPR --r R` | the same in ratio mode |
 | `zupitch calib --corner C [--out DIR]` | the checkout's tech/calib/C.toml, which `zupitch cell` reads, or DIR/C.toml, with Rn0, Rp0, r, R0(m) for m = 1 to 4 and the bench conditions |
 | `zupitch cell NAME [--rstar R] [--corner C] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
-| `zupitch char DIR [--corners tt,ss] [--cells A,B]` | DIR/lib/zupitch_C.lib for each corner, from DIR/extracted/NAME.spice, and the Verilog models with path delays |
+| `zupitch char DIR [--corners tt,ss] [--cells A,B]` | DIR/lib/zupitch_C.lib for each corner, from DIR/extracted/NAME.spice, and the Verilog models with path delays and, for a latch, timing checks |
 
 EXPR uses `!` for NOT, `*` for AND and `+` for OR, with at most 16 inputs, because the unateness check
 reads the whole truth table, and at most 64 levels of `!` and parentheses. Values take SPICE suffixes
