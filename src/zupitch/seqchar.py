@@ -247,29 +247,31 @@ def _started(values, bench, direction, log):
                         log=log)
 
 
+def _ending(values, bench, direction, log):
+    """The value, old or new, at whose rail the output ends. An end between the bands is undecided."""
+    _started(values, bench, direction, log)
+    end = values["out_end"]
+    for name, data in (("old", direction.old), ("new", direction.new)):
+        if _near(end, bench.out_rail(data), bench.vdd):
+            return name
+    raise ToolError(f"undecided, output ends at {end:g} V", log=log)
+
+
 def pushout_verdict(values, bench, direction, log=None):
     """True when the output ends at the new value and has passed 50% by the check time, False when
     it ends at the old value or passes 50% later."""
-    _started(values, bench, direction, log)
-    old, new = bench.out_rail(direction.old), bench.out_rail(direction.new)
-    end = values["out_end"]
-    if _near(end, old, bench.vdd):
+    if _ending(values, bench, direction, log) == "old":
         return False
-    if not _near(end, new, bench.vdd):
-        raise ToolError(f"undecided, output ends at {end:g} V", log=log)
     half = bench.vdd / 2
-    return values["out_check"] >= half if new > old else values["out_check"] <= half
+    rises = bench.out_rail(direction.new) > bench.out_rail(direction.old)
+    return values["out_check"] >= half if rises else values["out_check"] <= half
 
 
 def hold_verdict(values, bench, direction, log=None):
     """True when the output never leaves the band of its old rail and ends there."""
-    _started(values, bench, direction, log)
-    old, new = bench.out_rail(direction.old), bench.out_rail(direction.new)
-    end = values["out_end"]
-    if _near(end, new, bench.vdd):
+    if _ending(values, bench, direction, log) == "new":
         return False
-    if not _near(end, old, bench.vdd):
-        raise ToolError(f"undecided, output ends at {end:g} V", log=log)
+    old = bench.out_rail(direction.old)
     return _near(values["out_low"], old, bench.vdd) and _near(values["out_high"], old, bench.vdd)
 
 
