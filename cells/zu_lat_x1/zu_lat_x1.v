@@ -7,7 +7,7 @@ module zu_lat_x1 (QN, D, WL, WLB);
   always @(*)
     if (WL) QN <= ~D;
   specify
-    (D => QN) = (0.2470, 0.2290);
+    (D => QN) = (0.2471, 0.2292);
     (posedge WL => (QN : D)) = (0.2519, 0.2427);
     $setuphold(negedge WL, posedge D, 0.1358, -0.0771);
     $setuphold(negedge WL, negedge D, 0.1239, -0.0695);

@@ -94,9 +94,14 @@ def netlist_path(folder, cell):
 # Decks
 # ----------------------------------------------------------------------------------------------
 
+def ramp_ns(slew_ns):
+    """Rail-to-rail time of a straight edge whose 20 to 80% time is slew_ns."""
+    return slew_ns / ((SLEW_HIGH - SLEW_LOW) / 100)
+
+
 def _edges(slew_ns, load_pf, path_ohm):
     """Input edge times, and a time step fine enough for the output edge at this point."""
-    ramp = slew_ns / ((SLEW_HIGH - SLEW_LOW) / 100)
+    ramp = ramp_ns(slew_ns)
     tau = PATH_MARGIN * path_ohm * (load_pf + SELF_LOAD_PF) * 1e-3
     settle = ramp + SETTLE_TAUS * tau
     rise_start = START_NS

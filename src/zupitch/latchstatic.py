@@ -17,7 +17,7 @@ DATA       = "D"
 
 # Timeline of the pin deck
 SLEW_NS    = char.SLEWS_NS[char.CAP_SLEW]                            # 20 to 80%, as the characteriser
-RAMP_NS    = SLEW_NS / ((char.SLEW_HIGH - char.SLEW_LOW) / 100)     # 0 to 100%
+RAMP_NS    = char.ramp_ns(SLEW_NS)                                  # 0 to 100%
 CLOSE_NS   = 1.0
 FIRST_NS   = 3.0
 SECOND_NS  = 6.0

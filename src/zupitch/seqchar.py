@@ -85,11 +85,6 @@ class Latch:
 # Waveforms
 # ----------------------------------------------------------------------------------------------
 
-def ramp(slew_ns):
-    """Rail-to-rail time of a straight edge whose 20 to 80% time is slew_ns."""
-    return slew_ns / ((char.SLEW_HIGH - char.SLEW_LOW) / 100)
-
-
 def _points(start, edges):
     points = [(0.0, start)]
     level = start
@@ -124,19 +119,19 @@ def pwl(points, vdd, invert=False):
 
 def setup_ends(data_slew, enable_slew):
     """Failing and working setup times in ns, data before the enable's 50% fall."""
-    half = (ramp(data_slew) + ramp(enable_slew)) / 2
+    half = (char.ramp_ns(data_slew) + char.ramp_ns(enable_slew)) / 2
     return -(half + MISS_NS), half + REACH_NS
 
 
 def hold_ends(data_slew, enable_slew):
     """Failing and working hold times in ns, data after the enable's 50% fall."""
-    half = (ramp(data_slew) + ramp(enable_slew)) / 2
+    half = (char.ramp_ns(data_slew) + char.ramp_ns(enable_slew)) / 2
     return -(half + REACH_NS), half + MISS_NS
 
 
 def width_ends(enable_slew):
     """Failing and working enable pulse widths in ns, 50% to 50%."""
-    return LEAST_WIDTH, ramp(enable_slew) + REACH_NS
+    return LEAST_WIDTH, char.ramp_ns(enable_slew) + REACH_NS
 
 
 def _settle(bench, load_pf):
@@ -148,7 +143,7 @@ def setup_timeline(bench, direction, data_slew, enable_slew, setup_ns, reference
     failing, working = setup_ends(data_slew, enable_slew)
     if not failing <= setup_ns <= working:
         raise InputError(f"setup {setup_ns:g} ns: outside {failing:g} to {working:g} ns")
-    data_ramp, enable_ramp = ramp(data_slew), ramp(enable_slew)
+    data_ramp, enable_ramp = char.ramp_ns(data_slew), char.ramp_ns(enable_slew)
     close = START_NS + data_ramp / 2 + working
     moving = close - setup_ns
     last = max(close + enable_ramp / 2, moving + data_ramp / 2, moving + (1 + PUSHOUT) * reference_ns)
@@ -160,7 +155,7 @@ def hold_timeline(bench, direction, data_slew, enable_slew, hold_ns):
     failing, working = hold_ends(data_slew, enable_slew)
     if not failing <= hold_ns <= working:
         raise InputError(f"hold {hold_ns:g} ns: outside {failing:g} to {working:g} ns")
-    data_ramp, enable_ramp = ramp(data_slew), ramp(enable_slew)
+    data_ramp, enable_ramp = char.ramp_ns(data_slew), char.ramp_ns(enable_slew)
     close = START_NS + data_ramp / 2 - failing
     moving = close + hold_ns
     last = max(close + enable_ramp / 2, moving + data_ramp / 2)
@@ -172,7 +167,7 @@ def width_timeline(bench, direction, enable_slew, width_ns, reference_ns=0.0):
     failing, working = width_ends(enable_slew)
     if not failing <= width_ns <= working:
         raise InputError(f"pulse width {width_ns:g} ns: outside {failing:g} to {working:g} ns")
-    data_ramp, enable_ramp = ramp(DATA_SLEW_NS), ramp(enable_slew)
+    data_ramp, enable_ramp = char.ramp_ns(DATA_SLEW_NS), char.ramp_ns(enable_slew)
     close = START_NS + enable_ramp / 2
     change = close + enable_ramp / 2 + GAP_NS + data_ramp / 2
     opens = change + data_ramp / 2 + GAP_NS + enable_ramp / 2
@@ -205,7 +200,8 @@ def _waves(bench, timeline):
 
 def _step_ps(bench, slews):
     tau = bench.rstar_ohm * (CHECK_LOAD_PF + char.SELF_LOAD_PF) * 1e-3
-    return min(MAX_STEP_PS, (min(ramp(slew) for slew in slews) + 2.2 * tau) * 1e3 / char.EDGE_POINTS)
+    shortest = min(char.ramp_ns(slew) for slew in slews)
+    return min(MAX_STEP_PS, (shortest + 2.2 * tau) * 1e3 / char.EDGE_POINTS)
 
 
 def check_deck(bench, label, timeline, slews, check_ns, reference=None):
@@ -374,7 +370,7 @@ def data_case(bench):
 
 def enable_timeline(bench, slew_ns, load_pf):
     """The latch holds the first value, opens onto the second, closes, and opens onto the first."""
-    data_ramp, enable_ramp = ramp(DATA_SLEW_NS), ramp(slew_ns)
+    data_ramp, enable_ramp = char.ramp_ns(DATA_SLEW_NS), char.ramp_ns(slew_ns)
     settle = _settle(bench, load_pf)
     first_close = START_NS + enable_ramp / 2
     first_change = first_close + enable_ramp / 2 + GAP_NS + data_ramp / 2
@@ -545,7 +541,7 @@ def characterise(folder, cell, corner, pool, sim, work):
     for s, slew_ns in enumerate(char.SLEWS_NS):
         for load, load_pf in enumerate(char.LOADS_PF):
             deck = char.arc_deck(cell, corner, list(bench.header), names, case, slew_ns, load_pf,
-                                 char.PATH_MARGIN * bench.rstar_ohm, bench.vdd, output=roles.output)
+                                 bench.rstar_ohm, bench.vdd, output=roles.output)
             data_jobs[s, load] = pool.submit(char.run_deck, sim, work / f"data_s{s}_l{load}", deck)
             deck = enable_deck(bench, slew_ns, load_pf)
             enable_jobs[s, load] = pool.submit(char.run_deck, sim, work / f"enable_s{s}_l{load}", deck)
@@ -558,7 +554,7 @@ def characterise(folder, cell, corner, pool, sim, work):
                    function="IQN" if roles.inverts else "IQ")
     grid = [(s, load) for s in range(len(char.SLEWS_NS)) for load in range(len(char.LOADS_PF))]
     data_points = {key: char.arc_point(data_jobs[key].result(), case, char.SLEWS_NS[key[0]],
-                                       char.LOADS_PF[key[1]], char.PATH_MARGIN * bench.rstar_ohm, bench.vdd)
+                                       char.LOADS_PF[key[1]], bench.rstar_ohm, bench.vdd)
                    for key in grid}
     enable_points = {key: enable_point(enable_jobs[key].result(), bench, char.SLEWS_NS[key[0]],
                                        char.LOADS_PF[key[1]]) for key in grid}
