@@ -181,8 +181,8 @@ the mean over both stored values. The Verilog model carries the path delays and 
 width checks of the tt Liberty at slews of 0.0966 ns and a load of 0.0234 pF.
 
 One corner takes 712 ngspice runs. Setup takes 270, hold 252, pulse width 90, the output arcs 98 and
-leakage and capacitance 2. ``make views`` on commit ad4114b with 8 cores characterised the cell in
-81 s at tt and 78 s at ss.
+leakage and capacitance 2. ``make views`` on commit 6816c27 with 8 cores characterised the cell in
+89 s at tt and 83 s at ss.
 
 6.2 Figures
 -----------
