@@ -6,8 +6,8 @@ VENV    ?= .venv
 PYTHON   = $(VENV)/bin/python
 STAMP    = $(VENV)/.installed
 ZUPITCH  = PYTHONPATH=src $(PYTHON) -m zupitch.cli
-CELLS    = zu_rmux_x1 zu_end zu_lat_x1
-CHAR     = zu_end zu_lat_x1 zu_rmux_x1
+CELLS    = zu_rmux_x1 zu_end zu_lat_x1 zu_inv_x1
+CHAR     = zu_end zu_lat_x1 zu_rmux_x1 zu_inv_x1
 GATES    = inv nand2 nor2 aoi21 aoi22 oai21 oai22
 SWEEP    = 2k 3k 4k 6k 10k 20k 40k
 BUILD    = build/cells
@@ -16,8 +16,8 @@ CORNERS  = tt ss
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare latch-compare block \
-        block-control block-report blocksim clean
+.PHONY: setup cells lib views demo test pytest worked signoff pinaccess sweep compare latch-compare \
+        inv-compare wcg-compare block block-control block-report blocksim clean
 
 # ----------------------------------------------------------------------------------------------
 # Set-up
@@ -163,11 +163,36 @@ latch-compare: cells
 	@PYTHONPATH=src $(PYTHON) -m zupitch.compare --latch zu_lat_x1 $(KIT_LATCH) \
 	  --corners $$(echo $(CORNERS) | tr ' ' ',') --rst doc/latch_liberty.rst
 
+# Worst paths of zu_inv_x1 and sg13g2_inv_1, both extracted by the sign-off, at tt and ss, then both
+# cells from the committed and the kit's Liberty files
+KIT_INV = sg13g2_inv_1
+inv-compare: cells
+	@mkdir -p build/inv-compare
+	@signoff extract signoff/zupitch.toml zu_inv_x1 $(KIT_INV) > build/inv-compare/extract.txt 2>&1 || \
+	  { cat build/inv-compare/extract.txt; exit 1; }
+	@for corner in $(CORNERS); do \
+	  for cell in zu_inv_x1 $(KIT_INV); do \
+	    stick=none; [ $$cell = zu_inv_x1 ] && stick=$(BUILD)/$$cell/$$cell.stick.json; \
+	    PYTHONPATH=src $(PYTHON) -m zupitch.worstpath $$cell --corner $$corner --function '!A' \
+	      --netlist build/extracted/$$cell.spice --stick $$stick --run-dir build/inv-compare/$$cell.$$corner \
+	      > build/inv-compare/$$cell.$$corner.txt || exit 1; \
+	    echo "$$cell $$corner: $$(tr '\n' ' ' < build/inv-compare/$$cell.$$corner.txt)"; \
+	  done; \
+	done
+	@PYTHONPATH=src $(PYTHON) -m zupitch.compare --gate zu_inv_x1 $(KIT_INV) --lib-dir lib \
+	  --corners $$(echo $(CORNERS) | tr ' ' ',') --rst doc/inv_liberty.rst
+
+# zu_wcg_x1 beside sg13g2_lgcp_1, from the committed and the kit's Liberty files, at tt and ss
+KIT_CLOCK_GATE = sg13g2_lgcp_1
+wcg-compare:
+	@PYTHONPATH=src $(PYTHON) -m zupitch.compare --clockgate zu_wcg_x1 $(KIT_CLOCK_GATE) --lib-dir lib \
+	  --corners $$(echo $(CORNERS) | tr ' ' ',') --rst doc/wcg_liberty.rst
+
 # ----------------------------------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------------------------------
 
-BLOCK_CELLS   = zu_rmux_x1 zu_lat_x1 zu_end
+BLOCK_CELLS   = zu_rmux_x1 zu_lat_x1 zu_inv_x1 zu_end
 BLOCK_CORES  ?= $(shell nproc)
 BLOCK_RESULTS = results/ihp-sg13g2/zu_glue/base
 BLOCK_FINAL   = 6_final.odb 6_final.gds 6_final.v
@@ -194,7 +219,7 @@ block: cells
 # The same block with the kit's AOI22 as the bypass mux, outside CI. Synthesis would map other AOI22
 # logic to zu_rmux_x1, whose layout the control run does not carry.
 block-control: cells
-	$(call block_flow,build/block-control,zu_lat_x1 zu_end,block/control/mux.v,zu_rmux_x1)
+	$(call block_flow,build/block-control,zu_lat_x1 zu_inv_x1 zu_end,block/control/mux.v,zu_rmux_x1)
 
 # Routing, area and cell figures of both runs for doc/block.rst
 block-report:

@@ -1,6 +1,6 @@
 * zupitch char, {{ cell }} at {{ corner }}, {{ label }}
 * ----------------------------------------------------------------------------------------------
-* char_check.sp: one trial of a latch's setup, hold or pulse width
+* char_check.sp: one trial of a latch's or a clock gate's setup, hold or pulse width
 * ----------------------------------------------------------------------------------------------
 
 * Models and netlist
@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------------------------
 
 * Every edge is a straight ramp whose 20 to 80% time is the grid's slew. The enable and its
-* complement cross 50% together, and the latch drives its own output load only.
+* complement cross 50% together, and the cell drives its own output load only.
 Vdd  vdd 0 {{ vdd }}
 Vd   d   0 PWL({{ data_wave }})
 Ven  en  0 PWL({{ enable_wave }})
@@ -29,15 +29,16 @@ Cout out 0 {{ load_pf }}p
 * Measures
 * ----------------------------------------------------------------------------------------------
 
-* The output is read at the check time, which lies 10% beyond the reference delay after the
-* moving input's 50% point, and watched from {{ watch_ns }} ns to the end of the run.
+* The output is read before any edge and at the check time, which lies 10% beyond the reference
+* delay after the 50% point of the edge that the check follows. Its extremes are taken from
+* {{ window_ns }} ns to the end of the run.
 {% if reference %}
-.meas tran delay trig v({{ reference.trig }}) val={{ half }} {{ reference.trig_edge }}=1 targ v(out) val={{ half }} {{ reference.targ_edge }}=1
+.meas tran delay trig v({{ reference.trig }}) val={{ half }} {{ reference.trig_edge }}={{ reference.count }} targ v(out) val={{ reference.level }} {{ reference.targ_edge }}=1
 {% endif %}
 .meas tran out_first find v(out) at={{ watch_ns }}n
 .meas tran out_check find v(out) at={{ check_ns }}n
-.meas tran out_low   min  v(out) from={{ watch_ns }}n to={{ end_ns }}n
-.meas tran out_high  max  v(out) from={{ watch_ns }}n to={{ end_ns }}n
+.meas tran out_low   min  v(out) from={{ window_ns }}n to={{ end_ns }}n
+.meas tran out_high  max  v(out) from={{ window_ns }}n to={{ end_ns }}n
 .meas tran out_end   find v(out) at={{ end_ns }}n
 
 .control

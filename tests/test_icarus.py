@@ -7,10 +7,13 @@ import random
 import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
 
 import pytest
+
+from zupitch import cells, views
 
 ROOT       = Path(__file__).resolve().parents[1]
 CASES      = Path(__file__).with_name("cases")
@@ -23,11 +26,16 @@ TIMEOUT    = 30
 VECTOR = re.compile(r"vector ([01]+) own ([01xz]) kit ([01xz])")
 COUNT  = re.compile(r"vectors (\d+)")
 
-# Latch sequences
+# Latch and clock gate sequences
 SEED        = 1
 STEPS       = 400
 STEP_LINE   = re.compile(r"step (\d+) d ([01]) wl ([01]) own ([01xz]) kit ([01xz])")
+GATE_LINE   = re.compile(r"step (\d+) clk ([01]) gate ([01]) own ([01xz]) kit ([01xz])")
 STEP_COUNT  = re.compile(r"steps (\d+)")
+
+# Load both clock gate latches with CLK low and GATE high for SETTLE steps and compare only the
+# steps after them, since neither latch has a reset.
+SETTLE      = 3
 
 
 class Pair(NamedTuple):
@@ -39,6 +47,7 @@ class Pair(NamedTuple):
 
 PAIRS = [
     Pair("zu_rmux_x1", "sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2")),
+    Pair("zu_inv_x1",  "sg13g2_inv_1",   "Y", ("A",)),
 ]
 SWAPPED = Pair("icarus_aoi22_swapped", "sg13g2_a22oi_1", "Y", ("A1", "A2", "B1", "B2"))
 
@@ -52,6 +61,9 @@ class LatchPair(NamedTuple):
 # with the complement of Q
 LATCH         = LatchPair("zu_lat_x1", "sg13g2_dlhq_1")
 LATCH_SWAPPED = LatchPair("icarus_lat_swapped", "sg13g2_dlhq_1")
+
+CLOCK_GATE         = LatchPair("zu_wcg_x1", "sg13g2_lgcp_1")
+CLOCK_GATE_SWAPPED = LatchPair("icarus_wcg_swapped", "sg13g2_lgcp_1")
 
 
 class CompareError(Exception):
@@ -153,6 +165,15 @@ def _differing(rows):
 
 def _own_model(pair):
     return ROOT / "cells" / pair.cell / f"{pair.cell}.v"
+
+
+def _generated_model(pair, work):
+    """The zero-delay model that `zupitch cell` writes from the recipe, for a cell not drawn yet."""
+    spec = cells.recipe(pair.cell)
+    names = [spec["output"], spec["clock"], spec["enable"], "VDD", "VSS"]
+    path = work / f"{pair.cell}.v"
+    path.write_text(views.stage_verilog(pair.cell, spec, names))
+    return path
 
 
 # ----------------------------------------------------------------------------------------------
@@ -308,7 +329,7 @@ endmodule
 """
 
 
-def _simulate_latch(model, pair, work, steps, kit_models=KIT_MODELS, kit_udps=KIT_UDPS):
+def _simulate_with_udps(model, pair, work, text, kit_models, kit_udps):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if not (iverilog and vvp):
         raise CompareError("iverilog or vvp not found on PATH")
@@ -318,19 +339,27 @@ def _simulate_latch(model, pair, work, steps, kit_models=KIT_MODELS, kit_udps=KI
 
     bench = work / f"{TOP}.v"
     image = work / f"{TOP}.vvp"
-    bench.write_text(_latch_bench(pair, steps))
+    bench.write_text(text)
 
-    # The kit's latch is built on a primitive of its UDP file, read as a library as well
+    # The kit's latches are built on a primitive of its UDP file, read as a library as well
     _run([iverilog, "-g2012", "-s", TOP, "-o", str(image), "-l", str(kit_models), "-l", str(kit_udps),
           str(model), str(bench)], "compile", pair)
-    result = _run([vvp, "-n", str(image)], "run", pair)
-    return _parse_latch(result.stdout, pair, steps)
+    return _run([vvp, "-n", str(image)], "run", pair).stdout
+
+
+def _simulate_latch(model, pair, work, steps, kit_models=KIT_MODELS, kit_udps=KIT_UDPS):
+    text = _simulate_with_udps(model, pair, work, _latch_bench(pair, steps), kit_models, kit_udps)
+    return _parse_latch(text, pair, steps)
 
 
 def _parse_latch(text, pair, steps):
+    return _parse_steps(text, pair, steps, STEP_LINE)
+
+
+def _parse_steps(text, pair, steps, pattern):
     rows, total = [], None
     for line in text.splitlines():
-        if match := STEP_LINE.fullmatch(line):
+        if match := pattern.fullmatch(line):
             rows.append(match.groups())
         elif match := STEP_COUNT.fullmatch(line):
             total = int(match[1])
@@ -344,7 +373,7 @@ def _parse_latch(text, pair, steps):
         raise CompareError(f"{pair.cell}: printed {len(rows)} of {len(steps)} steps")
     if total != len(steps):
         raise CompareError(f"{pair.cell}: count line gives {total} of {len(steps)} steps")
-    expected = [(str(n), str(d), str(wl)) for n, (d, wl) in enumerate(steps)]
+    expected = [(str(n), str(first), str(second)) for n, (first, second) in enumerate(steps)]
     if [row[:3] for row in rows] != expected:
         raise CompareError(f"{pair.cell}: steps out of order, repeated or not the sequence")
 
@@ -446,3 +475,147 @@ def test_latch_differences_found_in_both_senses():
     lines[1] = "step 1 d 1 wl 1 own 1 kit 0"
     lines[3] = "step 3 d 0 wl 0 own 0 kit 1"
     assert _differing_steps(_parse_latch(_printout(lines), LATCH, LATCH_STEPS)) == [1, 3]
+
+
+# ----------------------------------------------------------------------------------------------
+# Word clock gate against the kit's clock gate
+# ----------------------------------------------------------------------------------------------
+
+def _gate_sequence(seed=SEED, count=STEPS):
+    """(CLK, GATE) of every sample, the settling steps first. Each later step changes CLK or GATE, not both."""
+    generator = random.Random(seed)
+    clk, gate = 0, 1
+    steps = [(clk, gate)] * SETTLE
+    for _ in range(count):
+        if generator.random() < 0.5:
+            clk ^= 1
+        else:
+            gate ^= 1
+        steps.append((clk, gate))
+    return steps
+
+
+def _gate_bench(pair, steps):
+    lines = [f"    clk = {clk}; gate = {gate};\n"
+             f"    #1 $display(\"step {n} clk {clk} gate {gate} own %b kit %b\", own_gclk, kit_gclk);\n"
+             for n, (clk, gate) in enumerate(steps)]
+    return f"""`timescale 1ns/1ps
+module {TOP};
+  reg  clk, gate;
+  wire own_gclk, kit_gclk;
+
+  {pair.cell} own (.GCLK(own_gclk), .CLK(clk), .GATE(gate));
+  {pair.kit} kit (.GCLK(kit_gclk), .CLK(clk), .GATE(gate));
+
+  initial begin
+{"".join(lines)}    $display("steps {len(steps)}");
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def _simulate_gate(model, pair, work, steps, kit_models=KIT_MODELS, kit_udps=KIT_UDPS):
+    text = _simulate_with_udps(model, pair, work, _gate_bench(pair, steps), kit_models, kit_udps)
+    return _parse_gate(text, pair, steps)
+
+
+def _parse_gate(text, pair, steps):
+    return _parse_steps(text, pair, steps, GATE_LINE)[SETTLE:]
+
+
+def _gclk_reference(steps, open_level):
+    """GCLK of a gate whose latch is transparent while CLK is at open_level."""
+    enabled = None
+    result = []
+    for clk, gate in steps:
+        if clk == open_level:
+            enabled = gate
+        result.append(enabled if clk else 0)
+    return result
+
+
+def _gate_events(steps):
+    events = Counter()
+    for (clk, gate), (last_clk, last_gate) in zip(steps[SETTLE:], steps[SETTLE - 1:]):
+        if gate != last_gate:
+            events[f"GATE {'rises' if gate else 'falls'} while CLK is {'high' if clk else 'low'}"] += 1
+        else:
+            events[f"CLK {'rises' if clk else 'falls'} with GATE {'high' if gate else 'low'}"] += 1
+    return events
+
+
+def test_gate_sequence_covers_every_clock_gate_event():
+    steps = _gate_sequence()
+    events = _gate_events(steps)
+    assert steps[:SETTLE] == [(0, 1)] * SETTLE and len(steps) == SETTLE + STEPS
+    assert set(events) == {"GATE rises while CLK is low", "GATE falls while CLK is low",
+                           "GATE rises while CLK is high", "GATE falls while CLK is high",
+                           "CLK rises with GATE high", "CLK rises with GATE low",
+                           "CLK falls with GATE high", "CLK falls with GATE low"}
+    for level in ("high", "low"):
+        assert events[f"GATE rises while CLK is {level}"] + events[f"GATE falls while CLK is {level}"] > STEPS // 8
+    assert _gate_sequence() == steps and _gate_sequence(SEED + 1) != steps
+
+
+def test_own_clock_gate_matches_kit(tmp_path):
+    steps = _gate_sequence()
+    rows = _simulate_gate(_generated_model(CLOCK_GATE, tmp_path), CLOCK_GATE, tmp_path, steps)
+    assert len(rows) == STEPS
+    assert _differing_steps(rows) == [], \
+        f"{CLOCK_GATE.cell} differs from {CLOCK_GATE.kit} at steps {_differing_steps(rows)}"
+    assert [int(own) for _, own, _ in rows] == _gclk_reference(steps, 0)[SETTLE:]
+
+
+def test_swapped_clock_gate_differs_from_kit(tmp_path):
+    steps = _gate_sequence()
+    expected = [n for n, (own, kit) in enumerate(zip(_gclk_reference(steps, 1), _gclk_reference(steps, 0)))
+                if n >= SETTLE and own != kit]
+    assert len(expected) > STEPS // 8
+    rows = _simulate_gate(CASES / "icarus_wcg_swapped.v", CLOCK_GATE_SWAPPED, tmp_path, steps)
+    assert _differing_steps(rows) == expected
+
+
+def test_clock_gate_without_kit_primitives_fails_to_compile(tmp_path):
+    empty = tmp_path / "empty_udp.v"
+    empty.write_text("")
+    with pytest.raises(CompareError, match="compile failed") as failure:
+        _simulate_gate(_generated_model(CLOCK_GATE, tmp_path), CLOCK_GATE, tmp_path, _gate_sequence(),
+                       kit_udps=empty)
+    assert "ihp_latch" in str(failure.value)
+
+
+GATE_STEPS = [(0, 1)] * SETTLE + [(1, 1), (1, 0), (0, 0), (1, 0)]
+GATE_GCLK  = [0] * SETTLE + [1, 1, 0, 0]
+GATE_FULL  = [f"step {n} clk {clk} gate {gate} own {gclk} kit {gclk}"
+              for n, ((clk, gate), gclk) in enumerate(zip(GATE_STEPS, GATE_GCLK))] + [f"steps {len(GATE_STEPS)}"]
+
+
+def test_full_gate_printout_parses_after_settling():
+    rows = _parse_gate(_printout(GATE_FULL), CLOCK_GATE, GATE_STEPS)
+    assert [n for n, _, _ in rows] == list(range(SETTLE, len(GATE_STEPS)))
+    assert [int(own) for _, own, _ in rows] == _gclk_reference(GATE_STEPS, 0)[SETTLE:] == GATE_GCLK[SETTLE:]
+    assert _gclk_reference(GATE_STEPS, 1)[SETTLE:] == [1, 0, 0, 0]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (GATE_FULL[:6] + ["steps 6"],                                  "printed 6 of 7"),
+    (GATE_FULL[:7] + ["steps 8"],                                  "count line gives 8"),
+    (GATE_FULL[:7],                                                "no count line"),
+    (GATE_FULL[:3] + GATE_FULL[2:3] + GATE_FULL[4:],               "out of order"),
+    (GATE_FULL[:4] + ["step 4 clk 1 gate 1 own 1 kit 1"] + GATE_FULL[5:], "not the sequence"),
+    (["step 0 clk 0 gate 1 own 0 kit x"] + GATE_FULL[1:],          "not 0 or 1"),
+    (GATE_FULL[:5] + ["step 5 clk 0 gate 0 own x kit 0"] + GATE_FULL[6:], "not 0 or 1"),
+    (GATE_FULL[:6] + ["step 6 clk 1 gate 0 own z kit 0"] + GATE_FULL[7:], "not 0 or 1"),
+    (GATE_FULL[:3] + ["step 3 d 1 wl 1 own 1 kit 1"] + GATE_FULL[4:],     "unparsed line"),
+], ids=["six", "count", "no_count", "repeated", "other_sequence", "x_settling", "x", "z", "latch_line"])
+def test_bad_gate_printout_fails(lines, message):
+    with pytest.raises(CompareError, match=message):
+        _parse_gate(_printout(lines), CLOCK_GATE, GATE_STEPS)
+
+
+def test_gate_differences_found_in_both_senses():
+    lines = GATE_FULL.copy()
+    lines[3] = "step 3 clk 1 gate 1 own 0 kit 1"
+    lines[5] = "step 5 clk 0 gate 0 own 1 kit 0"
+    assert _differing_steps(_parse_gate(_printout(lines), CLOCK_GATE, GATE_STEPS)) == [3, 5]

@@ -252,7 +252,7 @@ def test_overlapping_edges(second_at, overlaps):
 
 def test_edge_before_the_run_starts():
     with pytest.raises(InputError, match="edges overlap"):
-        seqchar._points(0, ((0.1, 0.4, 1),))
+        seqchar.points(0, ((0.1, 0.4, 1),))
 
 
 def test_enable_timeline_by_hand():

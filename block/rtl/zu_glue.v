@@ -70,9 +70,11 @@ module zu_glue (
 
   // A read of the word that is written in the same cycle returns the registered write data,
   // because the array takes that word only in the high phase after the next edge.
-  wire bypass   = write_enable & (write_address == read_address);
-  wire bypass_n = ~bypass;
+  wire       bypass = write_enable & (write_address == read_address);
+  wire       bypass_n;
   wire [7:0] rdata_n;
+
+  zu_inv bypass_inverter (.A(bypass), .Y(bypass_n));
 
   generate
     for (index = 0; index < 8; index = index + 1) begin : bypass_mux

@@ -13,7 +13,8 @@ from zupitch.errors import ArgumentParser, InputError, ToolError
 
 ROOT        = Path(__file__).resolve().parents[2]
 RTL         = [ROOT / "block" / "rtl" / name for name in ("zu_glue.v", "roles.v", "mux.v")]
-CELL_MODELS = [ROOT / "cells" / name / f"{name}.v" for name in ("zu_rmux_x1", "zu_lat_x1")]
+CELL_MODELS = [ROOT / "cells" / name / f"{name}.v"
+               for name in ("zu_rmux_x1", "zu_lat_x1", "zu_inv_x1")]
 BENCH       = [ROOT / "block" / "sim" / name for name in ("array_model.v", "zu_glue_bench.v")]
 KIT_MODELS  = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
 KIT_FILES   = ("sg13g2_stdcell.v", "sg13g2_udp.v")

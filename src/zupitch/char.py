@@ -336,19 +336,31 @@ def arc_tables(arc):
                 rise_power=table_rows(arc.energy["rise"]), fall_power=table_rows(arc.energy["fall"]))
 
 
-def pin_entry(name, capacitance, clock=False, checks=()):
+def pin_entry(name, capacitance, clock=False, checks=(), role=None):
+    """An input pin; role names a clock-gating attribute that the pin sets true."""
     rise, fall = capacitance
     return dict(name=name, rise=f"{rise:.6g}", fall=f"{fall:.6g}", capacitance=f"{(rise + fall) / 2:.6g}",
-                clock=clock, checks=list(checks))
+                clock=clock, role=role, checks=list(checks))
 
 
 def _gate_entry(cell):
-    return dict(name=cell.name, area=f"{cell.area_um2:.6g}", tap=cell.tap, output=worstpath.OUTPUT,
-                leakage=f"{cell.leakage_pw:.6g}",
+    return dict(name=cell.name, area=f"{cell.area_um2:.6g}", tap=cell.tap, gating=None, output=worstpath.OUTPUT,
+                output_role=None, leakage=f"{cell.leakage_pw:.6g}",
                 states=[dict(when=when, value=f"{value:.6g}") for when, value in cell.leakage],
                 function=cell.function, latch=None,
                 pins=[pin_entry(pin, cell.capacitance[pin]) for pin in cell.inputs],
                 arcs=[arc_tables(arc) for arc in cell.arcs])
+
+
+def _entry(cell):
+    # Import the sequential characterisers here, because they read this module's axes as they load
+    from zupitch import gatechar, seqchar
+
+    if isinstance(cell, gatechar.Gate):
+        return gatechar.liberty_entry(cell)
+    if isinstance(cell, seqchar.Latch):
+        return seqchar.liberty_entry(cell)
+    return _gate_entry(cell)
 
 
 def liberty_text(corner, characterised):
@@ -357,8 +369,7 @@ def liberty_text(corner, characterised):
 
     setup = calib.CORNERS[corner]
     name = f"{LIBRARY}_{corner}"
-    cells_out = [seqchar.liberty_entry(cell) if isinstance(cell, seqchar.Latch) else _gate_entry(cell)
-                 for cell in characterised]
+    cells_out = [_entry(cell) for cell in characterised]
     return spice.template(TEMPLATE).render(
         library   = name,
         generator = GENERATOR,
@@ -392,19 +403,24 @@ def specify_delays(library, cell, output=worstpath.OUTPUT):
     return delays
 
 
-def specify_checks(library, cell, data, enable):
-    """Setup and hold of each data edge and the enable's pulse width, read from the Liberty file with
-    both slews at the stated point."""
+def specify_checks(library, cell, data, enable, closing="falling", pulse="rise"):
+    """Setup and hold of each data edge against the enable's closing edge, and the enable's pulse
+    width, read from the Liberty file with both slews at the stated point. pulse is the edge that
+    starts the pulse: rise for the latch's high pulse, fall for a clock gate's low pulse of CLK."""
     group = library.one("cell", cell)
     slew = SLEWS_NS[SPECIFY[0]]
     checks = {}
     for timing in group.one("pin", data).find("timing"):
-        kind = timing.attrs.get("timing_type", "").split("_")[0]
+        kind, _, edge = timing.attrs.get("timing_type", "").partition("_")
+        related = timing.attrs.get("related_pin", "").strip('"')
+        if edge != closing or related != enable:
+            raise InputError(f"Liberty cell {cell}: {data} has a {timing.attrs.get('timing_type')} check against "
+                             f"{related!r}, not a check against the {closing} edge of {enable}")
         for edge in ("rise", "fall"):
             checks[kind, edge] = liberty.Table.of(timing.one(f"{edge}_constraint")).lookup(slew, slew)
     for timing in group.one("pin", enable).find("timing"):
         if timing.attrs.get("timing_type") == "min_pulse_width":
-            checks["width"] = liberty.Profile.of(timing.one("rise_constraint")).lookup(slew)
+            checks["width"] = liberty.Profile.of(timing.one(f"{pulse}_constraint")).lookup(slew)
     expected = {(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")} | {"width"}
     if set(checks) != expected:
         raise InputError(f"Liberty cell {cell}: setup, hold and width groups {sorted(map(str, checks))}, "
@@ -426,8 +442,8 @@ def _write(path, text):
 
 def run(folder, corners, names=None, workers=None):
     """Characterise every cell at every corner and write folder/lib and the Verilog models."""
-    # Import the latch characteriser here, because it reads this module's axes as it loads
-    from zupitch import seqchar
+    # Import the sequential characterisers here, because they read this module's axes as they load
+    from zupitch import gatechar, seqchar
 
     folder = Path(folder)
     for corner in corners:
@@ -440,15 +456,19 @@ def run(folder, corners, names=None, workers=None):
         names = sorted(path.name for path in cell_dir.iterdir() if path.is_dir() and not path.name.startswith("."))
     if not names:
         raise InputError(f"{cell_dir}: no cells to characterise")
-    latches = set()
+    latches, gates = set(), set()
     for name in names:
         spec = cells.recipe(name)
         if "stage" in spec:
-            if spec.get("model") != "latch":
+            if spec.get("model") == "latch":
+                latchtime.latch_roles(name)
+                latches.add(name)
+            elif spec.get("model") == gatechar.MODEL:
+                gatechar.roles(name)
+                gates.add(name)
+            else:
                 raise InputError(f"cell {name}: a multi-stage cell of model {spec.get('model')!r}; the "
-                                 "characteriser takes gates and latches")
-            latchtime.latch_roles(name)
-            latches.add(name)
+                                 "characteriser takes gates, latches and clock gates")
         if not spec.get("tap"):
             netlist_path(folder, name)
 
@@ -461,7 +481,8 @@ def run(folder, corners, names=None, workers=None):
                 characterised = []
                 for name in names:
                     start = time.monotonic()
-                    measure = seqchar.characterise if name in latches else characterise
+                    measure = (seqchar.characterise if name in latches else
+                               gatechar.characterise if name in gates else characterise)
                     characterised.append(measure(folder, name, corner, pool, sim, work))
                     print(f"char {name} {corner}: {time.monotonic() - start:.1f} s", flush=True)
                 text = liberty_text(corner, characterised)
@@ -483,6 +504,13 @@ def run(folder, corners, names=None, workers=None):
                 ports = worstpath.ports(netlist_path(folder, name), name)
                 timing = dict(delays=specify_delays(library, name, roles.output),
                               checks=specify_checks(library, name, roles.data, roles.enable))
+                text = views.stage_verilog(name, spec, ports, timing=timing, source=source)
+            elif name in gates:
+                roles = gatechar.roles(name)
+                ports = worstpath.ports(netlist_path(folder, name), name)
+                timing = dict(delays=specify_delays(library, name, roles.output),
+                              checks=specify_checks(library, name, roles.data, roles.enable, closing="rising",
+                                                    pulse="fall"))
                 text = views.stage_verilog(name, spec, ports, timing=timing, source=source)
             else:
                 text = views.verilog(name, cells.GATES[spec["gate"]], delays=specify_delays(library, name),

@@ -32,11 +32,13 @@ class Latch:
     output:    str
     inverting: bool
     storage:   str
-    enables:   tuple        # (pin, level while open)
+    enables:   tuple          # (pin, level while open)
+    data:      str = DATA
+    gated:     bool = False   # output low while the latch is open, and the stored value while it holds
 
     @property
     def ports(self):
-        return {self.output, DATA, *(pin for pin, _ in self.enables), "VDD", "VSS"}
+        return {self.output, self.data, *(pin for pin, _ in self.enables), "VDD", "VSS"}
 
 
 # The node that an initial condition sets in each latch; the kit's cell keeps its own name
@@ -48,7 +50,10 @@ def _from_roles(name, roles):
     return Latch(roles.output, roles.inverts, STORAGE[name], enables)
 
 
-LATCHES = {name: _from_roles(name, roles) for name, roles in latchtime.LATCHES.items()}
+# Clock gates: a latch of the enable, open while the clock is low, and GCLK = CLK and the stored enable
+CLOCK_GATES = {"zu_wcg_x1": Latch("GCLK", False, "X", (("CLK", 0),), data="GATE", gated=True)}
+
+LATCHES = {**{name: _from_roles(name, roles) for name, roles in latchtime.LATCHES.items()}, **CLOCK_GATES}
 
 
 @dataclass(frozen=True)
@@ -68,12 +73,13 @@ class Case:
     pins:      tuple        # switching pins and their levels after the first edge
     stored:    int
     closed:    bool
+    data:      str = DATA
 
     @property
     def label(self):
         moved = " and ".join(f"{pin} {'rising' if level else 'falling'}" for pin, level in self.pins)
-        if DATA not in dict(self.pins):
-            return f"{moved} first, D at {self.stored}"
+        if self.data not in dict(self.pins):
+            return f"{moved} first, {self.data} at {self.stored}"
         return f"{moved} first, latch {f'closed holding {self.stored}' if self.closed else 'open'}"
 
 
@@ -112,7 +118,7 @@ def leak_deck(cell, corner, header, names, vdd):
     spec = latch(cell)
     rows = []
     for state in leak_states():
-        levels = dict(_closed(spec), **{DATA: state.data})
+        levels = dict(_closed(spec), **{spec.data: state.data})
         mapping = {"VDD": f"vdd{state.index}", "VSS": "0", spec.output: f"{state.index}_out"}
         mapping.update({pin: f"{state.index}_{pin}" for pin in levels})
         rows.append(dict(index=state.index, label=state.label, nodes=[mapping[name] for name in names],
@@ -157,14 +163,14 @@ def by_stored(currents):
 # ----------------------------------------------------------------------------------------------
 
 def pin_cases(cell):
-    """D of the open latch, then D of the closed latch and the enables from both stored values."""
+    """The data pin of the open latch, then of the closed latch, and the enables from both stored values."""
     spec = latch(cell)
-    found = [Case("c0", ((DATA, 1),), 0, closed=False)]
+    found = [Case("c0", ((spec.data, 1),), 0, closed=False, data=spec.data)]
     for stored in (0, 1):
-        found.append(Case(f"c{len(found)}", ((DATA, 1 - stored),), stored, closed=True))
+        found.append(Case(f"c{len(found)}", ((spec.data, 1 - stored),), stored, closed=True, data=spec.data))
     for stored in (0, 1):
         found.append(Case(f"c{len(found)}", tuple((pin, 1 - level) for pin, level in spec.enables), stored,
-                          closed=False))
+                          closed=False, data=spec.data))
     return found
 
 
@@ -182,11 +188,18 @@ def _close_wave(open_level, vdd):
 
 
 def _expected_outputs(spec, case):
-    """Output levels after the first edge and after the return."""
-    if case.closed or DATA not in dict(case.pins):
+    """Output levels after the first edge and after the return. The enables of an open case close
+    the latch at the first edge and open it again at the return."""
+    moving = dict(case.pins)
+    if case.closed:
         level = _output_level(spec, case.stored)
         return level, level
-    first = dict(case.pins)[DATA]
+    if spec.data not in moving:
+        level = _output_level(spec, case.stored)
+        return level, 0 if spec.gated else level
+    if spec.gated:
+        return 0, 0
+    first = moving[spec.data]
     return _output_level(spec, first), _output_level(spec, 1 - first)
 
 
@@ -203,7 +216,7 @@ def pin_deck(cell, corner, header, names, vdd):
                 waves[pin] = _close_wave(level, vdd)
             else:
                 waves[pin] = _wave(level, level, vdd)
-        waves[DATA] = _wave(case.stored, moving.get(DATA, case.stored), vdd)
+        waves[spec.data] = _wave(case.stored, moving.get(spec.data, case.stored), vdd)
 
         mapping = {"VDD": f"vdd{case.index}", "VSS": "0", spec.output: f"{case.index}_out"}
         mapping.update({pin: f"{case.index}_{pin}" for pin in waves})
@@ -260,12 +273,13 @@ def pin_charges(log, cell, vdd):
 def capacitances(charges, cell):
     """Mean of rise and fall over the cases of each figure, in fF."""
     spec = latch(cell)
+    data = spec.data.lower()
     groups = {}
     for case in pin_cases(cell):
         for pin, _ in case.pins:
-            name = pin.lower() if pin != DATA else ("d_held" if case.closed else "d")
+            name = pin.lower() if pin != spec.data else (f"{data}_held" if case.closed else data)
             groups.setdefault(name, []).extend(charges[case.index, pin].values())
-    expected = {"d", "d_held", *(pin.lower() for pin, _ in spec.enables)}
+    expected = {data, f"{data}_held", *(pin.lower() for pin, _ in spec.enables)}
     if set(groups) != expected:
         raise ToolError(f"{cell}: capacitance of {' '.join(sorted(groups))} where {' '.join(sorted(expected))} "
                         f"is expected")

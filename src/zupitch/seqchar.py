@@ -36,13 +36,15 @@ MAX_STEP_PS   = 5.0
 
 @dataclass(frozen=True)
 class Bench:
-    cell:      str
-    corner:    str
-    vdd:       float
-    header:    tuple
-    ports:     tuple
-    roles:     latchtime.Latch
-    rstar_ohm: float
+    cell:       str
+    corner:     str
+    vdd:        float
+    header:     tuple
+    ports:      tuple
+    roles:      latchtime.Latch
+    rstar_ohm:  float
+    open_level: int = 1           # enable level that opens the latch
+    from_close: bool = False      # check times follow the closing edge, as a clock gate's output does
 
     def out_rail(self, data):
         """Output level for a data value, in V."""
@@ -52,7 +54,7 @@ class Bench:
 @dataclass(frozen=True)
 class Timeline:
     data:     tuple         # (50% time, ramp, new level) per edge, in ns
-    enable:   tuple
+    enable:   tuple         # the same, with level 1 for an open latch
     start:    int           # enable level at time 0
     data_at:  int           # data level at time 0
     moving:   float         # 50% time of the edge that the check follows
@@ -85,32 +87,32 @@ class Latch:
 # Waveforms
 # ----------------------------------------------------------------------------------------------
 
-def _points(start, edges):
-    points = [(0.0, start)]
+def points(start, edges):
+    found = [(0.0, start)]
     level = start
     for at, span, new in edges:
-        points += [(at - span / 2, level), (at + span / 2, new)]
+        found += [(at - span / 2, level), (at + span / 2, new)]
         level = new
-    for (before, _), (after, _) in zip(points, points[1:]):
+    for (before, _), (after, _) in zip(found, found[1:]):
         if after < before:
             raise InputError(f"edges overlap at {after:g} ns")
-    return points
+    return found
 
 
 def _enable_points(timeline):
     """A high pulse narrower than its ramps turns at its middle, below the rail."""
     if timeline.width is None:
-        return _points(timeline.start, timeline.enable)
+        return points(timeline.start, timeline.enable)
     (rise, span, _), (fall, _, _) = timeline.enable[1:]
     if timeline.width >= span:
-        return _points(timeline.start, timeline.enable)
+        return points(timeline.start, timeline.enable)
     peak = 0.5 + timeline.width / span / 2
-    return _points(timeline.start, timeline.enable[:1]) + [(rise - span / 2, 0), ((rise + fall) / 2, peak),
-                                                          (fall + span / 2, 0)]
+    return points(timeline.start, timeline.enable[:1]) + [(rise - span / 2, 0), ((rise + fall) / 2, peak),
+                                                         (fall + span / 2, 0)]
 
 
-def pwl(points, vdd, invert=False):
-    return " ".join(f"{time:.6f}n {(1 - level if invert else level) * vdd:.6g}" for time, level in points)
+def pwl(wave, vdd, invert=False):
+    return " ".join(f"{time:.6f}n {(1 - level if invert else level) * vdd:.6g}" for time, level in wave)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -118,13 +120,13 @@ def pwl(points, vdd, invert=False):
 # ----------------------------------------------------------------------------------------------
 
 def setup_ends(data_slew, enable_slew):
-    """Failing and working setup times in ns, data before the enable's 50% fall."""
+    """Failing and working setup times in ns, data before the enable's closing 50% point."""
     half = (char.ramp_ns(data_slew) + char.ramp_ns(enable_slew)) / 2
     return -(half + MISS_NS), half + REACH_NS
 
 
 def hold_ends(data_slew, enable_slew):
-    """Failing and working hold times in ns, data after the enable's 50% fall."""
+    """Failing and working hold times in ns, data after the enable's closing 50% point."""
     half = (char.ramp_ns(data_slew) + char.ramp_ns(enable_slew)) / 2
     return -(half + REACH_NS), half + MISS_NS
 
@@ -134,7 +136,7 @@ def width_ends(enable_slew):
     return LEAST_WIDTH, char.ramp_ns(enable_slew) + REACH_NS
 
 
-def _settle(bench, load_pf):
+def settle_ns(bench, load_pf):
     tau = char.PATH_MARGIN * bench.rstar_ohm * (load_pf + char.SELF_LOAD_PF) * 1e-3
     return SETTLE_NS + char.SETTLE_TAUS * tau
 
@@ -146,21 +148,23 @@ def setup_timeline(bench, direction, data_slew, enable_slew, setup_ns, reference
     data_ramp, enable_ramp = char.ramp_ns(data_slew), char.ramp_ns(enable_slew)
     close = START_NS + data_ramp / 2 + working
     moving = close - setup_ns
-    last = max(close + enable_ramp / 2, moving + data_ramp / 2, moving + (1 + PUSHOUT) * reference_ns)
+    anchor = close if bench.from_close else moving
+    last = max(close + enable_ramp / 2, moving + data_ramp / 2, anchor + (1 + PUSHOUT) * reference_ns)
     return Timeline(data=((moving, data_ramp, direction.new),), enable=((close, enable_ramp, 0),), start=1,
-                    data_at=direction.old, moving=moving, end_ns=last + _settle(bench, CHECK_LOAD_PF))
+                    data_at=direction.old, moving=anchor, end_ns=last + settle_ns(bench, CHECK_LOAD_PF))
 
 
-def hold_timeline(bench, direction, data_slew, enable_slew, hold_ns):
+def hold_timeline(bench, direction, data_slew, enable_slew, hold_ns, reference_ns=0.0):
     failing, working = hold_ends(data_slew, enable_slew)
     if not failing <= hold_ns <= working:
         raise InputError(f"hold {hold_ns:g} ns: outside {failing:g} to {working:g} ns")
     data_ramp, enable_ramp = char.ramp_ns(data_slew), char.ramp_ns(enable_slew)
     close = START_NS + data_ramp / 2 - failing
     moving = close + hold_ns
-    last = max(close + enable_ramp / 2, moving + data_ramp / 2)
+    anchor = close if bench.from_close else moving
+    last = max(close + enable_ramp / 2, moving + data_ramp / 2, anchor + (1 + PUSHOUT) * reference_ns)
     return Timeline(data=((moving, data_ramp, direction.new),), enable=((close, enable_ramp, 0),), start=1,
-                    data_at=direction.old, moving=moving, end_ns=last + _settle(bench, CHECK_LOAD_PF))
+                    data_at=direction.old, moving=anchor, end_ns=last + settle_ns(bench, CHECK_LOAD_PF))
 
 
 def width_timeline(bench, direction, enable_slew, width_ns, reference_ns=0.0):
@@ -171,11 +175,29 @@ def width_timeline(bench, direction, enable_slew, width_ns, reference_ns=0.0):
     close = START_NS + enable_ramp / 2
     change = close + enable_ramp / 2 + GAP_NS + data_ramp / 2
     opens = change + data_ramp / 2 + GAP_NS + enable_ramp / 2
-    last = max(opens + width_ns + enable_ramp / 2, opens + (1 + PUSHOUT) * reference_ns)
+    anchor = opens + width_ns if bench.from_close else opens
+    last = max(opens + width_ns + enable_ramp / 2, anchor + (1 + PUSHOUT) * reference_ns)
     return Timeline(data=((change, data_ramp, direction.new),),
                     enable=((close, enable_ramp, 0), (opens, enable_ramp, 1), (opens + width_ns, enable_ramp, 0)),
-                    start=1, data_at=direction.old, moving=opens, end_ns=last + _settle(bench, CHECK_LOAD_PF),
+                    start=1, data_at=direction.old, moving=anchor, end_ns=last + settle_ns(bench, CHECK_LOAD_PF),
                     width=width_ns)
+
+
+def timeline_of(kind, bench, direction, data_slew, enable_slew, time_ns, reference_ns=0.0):
+    if kind == "setup":
+        return setup_timeline(bench, direction, data_slew, enable_slew, time_ns, reference_ns)
+    if kind == "hold":
+        return hold_timeline(bench, direction, data_slew, enable_slew, time_ns, reference_ns)
+    if kind == "width":
+        return width_timeline(bench, direction, enable_slew, time_ns, reference_ns)
+    raise InputError(f"constraint {kind!r}: not setup, hold or width")
+
+
+def check_time(timeline, reference_ns):
+    """10% beyond the reference delay after the edge that the check follows, else the end of the run."""
+    if reference_ns:
+        return timeline.moving + (1 + PUSHOUT) * reference_ns
+    return timeline.end_ns - END_GAP_NS
 
 
 # ----------------------------------------------------------------------------------------------
@@ -192,10 +214,11 @@ def _nodes(bench):
 
 def _waves(bench, timeline):
     enable = _enable_points(timeline)
-    data = _points(timeline.data_at, timeline.data)
+    data = points(timeline.data_at, timeline.data)
     vdd = bench.vdd
-    return dict(data_wave=pwl(data, vdd), enable_wave=pwl(enable, vdd),
-                complement_wave=pwl(enable, vdd, invert=True) if bench.roles.complement else None)
+    inverted = bench.open_level == 0
+    return dict(data_wave=pwl(data, vdd), enable_wave=pwl(enable, vdd, invert=inverted),
+                complement_wave=pwl(enable, vdd, invert=not inverted) if bench.roles.complement else None)
 
 
 def _step_ps(bench, slews):
@@ -204,8 +227,9 @@ def _step_ps(bench, slews):
     return min(MAX_STEP_PS, (shortest + 2.2 * tau) * 1e3 / char.EDGE_POINTS)
 
 
-def check_deck(bench, label, timeline, slews, check_ns, reference=None):
-    """One trial: the output is read at check_ns and watched until the end."""
+def check_deck(bench, label, timeline, slews, check_ns, reference=None, window_ns=None):
+    """One trial: the output is read at check_ns, and its extremes are taken from window_ns, by
+    default the watch time, to the end."""
     return spice.template(CHECK_BENCH).render(
         cell      = bench.cell,
         corner    = bench.corner,
@@ -218,6 +242,7 @@ def check_deck(bench, label, timeline, slews, check_ns, reference=None):
         step_ps   = f"{_step_ps(bench, slews):.4g}",
         check_ns  = f"{check_ns:.6f}",
         watch_ns  = f"{START_NS / 2:g}",
+        window_ns = f"{START_NS / 2:g}" if window_ns is None else f"{window_ns:.6f}",
         end_ns    = f"{timeline.end_ns:.6f}",
         stop_ns   = f"{timeline.end_ns + END_GAP_NS:.6f}",
         reference = reference,
@@ -232,25 +257,38 @@ def check_deck(bench, label, timeline, slews, check_ns, reference=None):
 CHECK_MEASURES = ("out_first", "out_check", "out_low", "out_high", "out_end")
 
 
-def _near(value, rail, vdd):
+def near(value, rail, vdd):
     return abs(value - rail) <= BAND * vdd
 
 
-def _started(values, bench, direction, log):
-    old = bench.out_rail(direction.old)
-    if not _near(values["out_first"], old, bench.vdd):
-        raise ToolError(f"output at {values['out_first']:g} V before any edge, not at its old rail {old:g} V",
-                        log=log)
+def check_start(values, rail, vdd, log, name="its old rail"):
+    if not near(values["out_first"], rail, vdd):
+        raise ToolError(f"output at {values['out_first']:g} V before any edge, not at {name} {rail:g} V", log=log)
+
+
+def end_rail(values, rails, vdd, log):
+    """The name of the rail, of (name, V) pairs, at which the output ends. An end between the bands
+    is undecided."""
+    end = values["out_end"]
+    for name, rail in rails:
+        if near(end, rail, vdd):
+            return name
+    raise ToolError(f"undecided, output ends at {end:g} V", log=log)
+
+
+def passed_half(value, old, new, vdd):
+    return value >= vdd / 2 if new > old else value <= vdd / 2
+
+
+def stayed(values, rail, vdd):
+    """The output kept to the band of a rail over the measured window."""
+    return near(values["out_low"], rail, vdd) and near(values["out_high"], rail, vdd)
 
 
 def _ending(values, bench, direction, log):
-    """The value, old or new, at whose rail the output ends. An end between the bands is undecided."""
-    _started(values, bench, direction, log)
-    end = values["out_end"]
-    for name, data in (("old", direction.old), ("new", direction.new)):
-        if _near(end, bench.out_rail(data), bench.vdd):
-            return name
-    raise ToolError(f"undecided, output ends at {end:g} V", log=log)
+    old, new = bench.out_rail(direction.old), bench.out_rail(direction.new)
+    check_start(values, old, bench.vdd, log)
+    return end_rail(values, (("old", old), ("new", new)), bench.vdd, log)
 
 
 def pushout_verdict(values, bench, direction, log=None):
@@ -258,17 +296,15 @@ def pushout_verdict(values, bench, direction, log=None):
     it ends at the old value or passes 50% later."""
     if _ending(values, bench, direction, log) == "old":
         return False
-    half = bench.vdd / 2
-    rises = bench.out_rail(direction.new) > bench.out_rail(direction.old)
-    return values["out_check"] >= half if rises else values["out_check"] <= half
+    return passed_half(values["out_check"], bench.out_rail(direction.old), bench.out_rail(direction.new),
+                       bench.vdd)
 
 
 def hold_verdict(values, bench, direction, log=None):
     """True when the output never leaves the band of its old rail and ends there."""
     if _ending(values, bench, direction, log) == "new":
         return False
-    old = bench.out_rail(direction.old)
-    return _near(values["out_low"], old, bench.vdd) and _near(values["out_high"], old, bench.vdd)
+    return stayed(values, bench.out_rail(direction.old), bench.vdd)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -279,7 +315,7 @@ def _out_edge(bench, direction):
     return "rise" if bench.out_rail(direction.new) > bench.out_rail(direction.old) else "fall"
 
 
-def _run_check(sim, run_dir, deck):
+def run_check(sim, run_dir, deck):
     return spice.check_log(spice.run(sim, run_dir, "char_check.sp", deck, log_name="char_check.log"))
 
 
@@ -295,14 +331,14 @@ def reference_delay(bench, sim, run_dir, kind, direction, data_slew, enable_slew
         trig = dict(trig="en", trig_edge="rise")
     else:
         raise InputError(f"constraint {kind!r}: only a setup or a width has a reference delay")
-    reference = dict(trig, targ_edge=_out_edge(bench, direction))
+    reference = dict(trig, count=1, level=f"{bench.vdd / 2:g}", targ_edge=_out_edge(bench, direction))
     label = f"{kind} reference, data {direction.label}"
     deck = check_deck(bench, label, timeline, (data_slew, enable_slew), timeline.end_ns - END_GAP_NS,
                       reference)
-    log = _run_check(sim, run_dir, deck)
+    log = run_check(sim, run_dir, deck)
     values = spice.read_measures(log, CHECK_MEASURES)
-    _started(values, bench, direction, log)
-    if not _near(values["out_end"], bench.out_rail(direction.new), bench.vdd):
+    check_start(values, bench.out_rail(direction.old), bench.vdd, log)
+    if not near(values["out_end"], bench.out_rail(direction.new), bench.vdd):
         raise ToolError(f"{label}: output ends at {values['out_end']:g} V, not at the new value", log=log)
     delay = spice.read_measures(log, ("delay",))["delay"]
     if delay <= 0:
@@ -313,17 +349,10 @@ def reference_delay(bench, sim, run_dir, kind, direction, data_slew, enable_slew
 def trial(bench, sim, run_dir, kind, direction, data_slew, enable_slew, reference_ns=None):
     """One run per call: True when the latch works at the given setup, hold or width in ns."""
     def run(time_ns):
-        if kind == "setup":
-            timeline = setup_timeline(bench, direction, data_slew, enable_slew, time_ns, reference_ns)
-        elif kind == "hold":
-            timeline = hold_timeline(bench, direction, data_slew, enable_slew, time_ns)
-        elif kind == "width":
-            timeline = width_timeline(bench, direction, enable_slew, time_ns, reference_ns)
-        else:
-            raise InputError(f"constraint {kind!r}: not setup, hold or width")
-        check_ns = timeline.moving + (1 + PUSHOUT) * reference_ns if reference_ns else timeline.end_ns - END_GAP_NS
+        timeline = timeline_of(kind, bench, direction, data_slew, enable_slew, time_ns, reference_ns or 0.0)
+        check_ns = check_time(timeline, reference_ns)
         label = f"{kind} {time_ns * 1e3:.3f} ps, data {direction.label}, slews {data_slew:g} and {enable_slew:g} ns"
-        log = _run_check(sim, run_dir, check_deck(bench, label, timeline, (data_slew, enable_slew), check_ns))
+        log = run_check(sim, run_dir, check_deck(bench, label, timeline, (data_slew, enable_slew), check_ns))
         values = spice.read_measures(log, CHECK_MEASURES)
         verdict = hold_verdict if kind == "hold" else pushout_verdict
         return verdict(values, bench, direction, log)
@@ -371,7 +400,7 @@ def data_case(bench):
 def enable_timeline(bench, slew_ns, load_pf):
     """The latch holds the first value, opens onto the second, closes, and opens onto the first."""
     data_ramp, enable_ramp = char.ramp_ns(DATA_SLEW_NS), char.ramp_ns(slew_ns)
-    settle = _settle(bench, load_pf)
+    settle = settle_ns(bench, load_pf)
     first_close = START_NS + enable_ramp / 2
     first_change = first_close + enable_ramp / 2 + GAP_NS + data_ramp / 2
     first_open = first_change + data_ramp / 2 + GAP_NS + enable_ramp / 2
@@ -389,7 +418,7 @@ def enable_timeline(bench, slew_ns, load_pf):
 def enable_deck(bench, slew_ns, load_pf):
     times = enable_timeline(bench, slew_ns, load_pf)
     vdd = bench.vdd
-    enable = _points(1, times["enable"])
+    enable = points(1, times["enable"])
     # Take the time step from the output's own edge. The output switches once the pass gate opens, in
     # a fraction of a slow enable ramp, and a step scaled by the ramp left its slew 3% long.
     tau = char.PATH_MARGIN * bench.rstar_ohm * (load_pf + char.SELF_LOAD_PF) * 1e-3
@@ -406,7 +435,7 @@ def enable_deck(bench, slew_ns, load_pf):
         vdd             = f"{vdd:g}",
         half            = f"{vdd / 2:g}",
         nodes           = _nodes(bench),
-        data_wave       = pwl(_points(1, times["data"]), vdd),
+        data_wave       = pwl(points(1, times["data"]), vdd),
         enable_wave     = pwl(enable, vdd),
         complement_wave = pwl(enable, vdd, invert=True) if bench.roles.complement else None,
         step_ps         = f"{step:.4g}",
@@ -456,12 +485,13 @@ def enable_point(log, bench, slew_ns, load_pf):
 # Leakage and pin capacitance
 # ----------------------------------------------------------------------------------------------
 
-def leak_when(roles, state):
-    """Liberty condition of a holding state, on the data, the enables and the output."""
+def leak_when(roles, state, closed=0):
+    """Liberty condition of a holding state, on the data, the enables and the output. closed is the
+    enable level that holds the latch."""
     output = 1 - state.stored if roles.inverts else state.stored
-    terms = [(roles.data, state.data), (roles.enable, 0)]
+    terms = [(roles.data, state.data), (roles.enable, closed)]
     if roles.complement:
-        terms.append((roles.complement, 1))
+        terms.append((roles.complement, 1 - closed))
     terms.append((roles.output, output))
     return "&".join(pin if level else f"!{pin}" for pin, level in terms)
 
@@ -514,6 +544,36 @@ def worst_width(per_direction):
     return [max(column) for column in zip(*per_direction)]
 
 
+def submit_constraints(pool, measure, bench, sim, work):
+    """Every constraint at every grid point, each bisection on the pool in its own folder."""
+    checks = {}
+    for kind in KINDS:
+        for direction in latchtime.DIRECTIONS:
+            for data, enable in grid_points(kind):
+                data_slew = GRID_SLEWS_NS[data] if data is not None else DATA_SLEW_NS
+                folder_name = f"{kind}_{direction.name}_d{data}_e{enable}"
+                checks[kind, direction.name, data, enable] = pool.submit(
+                    measure, bench, sim, work / folder_name, kind, direction, data_slew, GRID_SLEWS_NS[enable])
+    return checks
+
+
+def collect_constraints(checks, result):
+    """Setup and hold tables of each data edge, by data slew and enable slew, and the greater pulse
+    width of both, from the finished bisections."""
+    widths = []
+    for kind in KINDS:
+        for direction in latchtime.DIRECTIONS:
+            values = {(data, enable): checks[kind, direction.name, data, enable].result().working
+                      for data, enable in grid_points(kind)}
+            if kind == "width":
+                widths.append([values[None, enable] for enable in range(len(GRID_SLEWS_NS))])
+            else:
+                getattr(result, kind)[direction.name] = [
+                    [values[data, enable] for enable in range(len(GRID_SLEWS_NS))]
+                    for data in range(len(GRID_SLEWS_NS))]
+    result.width = worst_width(widths)
+
+
 def characterise(folder, cell, corner, pool, sim, work):
     """Tables and constraints of one latch at one corner. Every run goes to the pool in its own folder."""
     folder = Path(folder)
@@ -524,15 +584,7 @@ def characterise(folder, cell, corner, pool, sim, work):
     work = Path(work) / cell / corner
 
     # Constraints first, as their bisections are the longest jobs
-    checks = {}
-    for kind in KINDS:
-        for direction in latchtime.DIRECTIONS:
-            for data, enable in grid_points(kind):
-                data_slew = GRID_SLEWS_NS[data] if data is not None else DATA_SLEW_NS
-                folder_name = f"{kind}_{direction.name}_d{data}_e{enable}"
-                checks[kind, direction.name, data, enable] = pool.submit(
-                    constraint, bench, sim, work / folder_name, kind, direction, data_slew,
-                    GRID_SLEWS_NS[enable])
+    checks = submit_constraints(pool, constraint, bench, sim, work)
 
     # Output arcs
     case = data_case(bench)
@@ -559,27 +611,16 @@ def characterise(folder, cell, corner, pool, sim, work):
     enable_points = {key: enable_point(enable_jobs[key].result(), bench, char.SLEWS_NS[key[0]],
                                        char.LOADS_PF[key[1]]) for key in grid}
     sense = "negative_unate" if roles.inverts else "positive_unate"
-    for pin, sense, kind, points in ((roles.data, sense, "combinational", data_points),
-                                     (roles.enable, "non_unate", "rising_edge", enable_points)):
+    for pin, sense, kind, found in ((roles.data, sense, "combinational", data_points),
+                                    (roles.enable, "non_unate", "rising_edge", enable_points)):
         arc = char.Arc(pin, sense, kind)
         for edge in ("rise", "fall"):
             for key, store in (("delay", arc.delay), ("slew", arc.slew), ("energy", arc.energy)):
-                store[edge] = [[getattr(points[s, load], key)[edge] for load in range(len(char.LOADS_PF))]
+                store[edge] = [[getattr(found[s, load], key)[edge] for load in range(len(char.LOADS_PF))]
                                for s in range(len(char.SLEWS_NS))]
         result.arcs.append(arc)
 
-    for kind in KINDS:
-        for direction in latchtime.DIRECTIONS:
-            values = {(data, enable): checks[kind, direction.name, data, enable].result().working
-                      for data, enable in grid_points(kind)}
-            if kind == "width":
-                result.width.append([values[None, enable] for enable in range(len(GRID_SLEWS_NS))])
-            else:
-                getattr(result, kind)[direction.name] = [
-                    [values[data, enable] for enable in range(len(GRID_SLEWS_NS))]
-                    for data in range(len(GRID_SLEWS_NS))]
-    result.width = worst_width(result.width)
-
+    collect_constraints(checks, result)
     measured = static.result()
     result.capacitance = capacitance(measured.charges, roles)
     result.leakage = [(leak_when(roles, state), current * bench.vdd) for state, current in measured.currents.items()]
@@ -602,8 +643,8 @@ def liberty_entry(latch):
             char.pin_entry(roles.enable, latch.capacitance[roles.enable], clock=True, checks=[width])]
     if roles.complement:
         pins.append(char.pin_entry(roles.complement, latch.capacitance[roles.complement]))
-    return dict(name=latch.name, area=f"{latch.area_um2:.6g}", tap=False, output=roles.output,
-                leakage=f"{latch.leakage_pw:.6g}",
+    return dict(name=latch.name, area=f"{latch.area_um2:.6g}", tap=False, gating=None, output=roles.output,
+                output_role=None, leakage=f"{latch.leakage_pw:.6g}",
                 states=[dict(when=when, value=f"{value:.6g}") for when, value in latch.leakage],
                 function=latch.function, latch=dict(data=roles.data, enable=roles.enable),
                 pins=pins, arcs=[char.arc_tables(arc) for arc in latch.arcs])

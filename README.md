@@ -4,8 +4,8 @@ zupitch builds pitch-matched latch-array register files for the IHP SG13G2 proce
 cells that they are tiled from. Every static gate is sized for a set worst-case path resistance R*
 instead of minimum delay, so that the supply current peaks of the array stay low next to a receiver's
 LO chain. This release holds the sizing core, the generator of single-stage gates and stage lists,
-the library cells zu_rmux_x1, zu_lat_x1 and zu_end with their timing views, and the routed glue block
-that places them.
+the library cells zu_rmux_x1, zu_lat_x1, zu_wcg_x1, zu_inv_x1 and zu_end with their timing views, and
+the routed glue block that places them.
 
 ## 1. Set-up
 
@@ -54,7 +54,7 @@ this release are listed below.
 | `zupitch size EXPR --r R` | the same in ratio mode |
 | `zupitch calib --corner C [--out DIR]` | the checkout's tech/calib/C.toml, which `zupitch cell` reads, or DIR/C.toml, with Rn0, Rp0, r, R0(m) for m = 1 to 4 and the bench conditions |
 | `zupitch cell NAME [--rstar R] [--corner C] -o DIR` | DIR/NAME with stick, GDS, LEF, schematic and Verilog model |
-| `zupitch char DIR [--corners tt,ss] [--cells A,B]` | DIR/lib/zupitch_C.lib for each corner, from DIR/extracted/NAME.spice, and the Verilog models with path delays and, for a latch, timing checks |
+| `zupitch char DIR [--corners tt,ss] [--cells A,B]` | DIR/lib/zupitch_C.lib for each corner, from DIR/extracted/NAME.spice, and the Verilog models with path delays and, for a latch or a clock gate, timing checks |
 
 EXPR uses `!` for NOT, `*` for AND and `+` for OR, with at most 16 inputs, because the unateness check
 reads the whole truth table, and at most 64 levels of `!` and parentheses. Values take SPICE suffixes
@@ -78,7 +78,9 @@ single-threaded ngspice run per table point on a pool of as many workers as the 
 prints one line per cell and corner with its time. The tables are 7 input slews by 7 loads on the kit's
 axes, with delays from 50% to 50% and slews from 20% to 80% of VDD. A latch also gets its setup, hold
 and enable pulse width, each bisected in 12 steps on a grid of 3 data slews by 3 enable slews, and a
-Liberty latch group. `make lib` runs the extraction and `zupitch char build`.
+Liberty latch group. A clock gate gets its CLK to GCLK arc, the setup and hold of GATE against the
+rising edge of CLK and the low pulse width of CLK in the same way, and a Liberty clock-gating cell
+(clock_gating_integrated_cell "latch_posedge"). `make lib` runs the extraction and `zupitch char build`.
 
 The worked example below sizes an AOI21 in resistance mode.
 
@@ -97,6 +99,8 @@ The library of this release holds the cells below. All are row cells on CoreSite
 |------|----------|--------|
 | zu_rmux_x1 | Y = !(A1·A2 + B1·B2), the first level of the read tree | R* = 10 kOhm at tt (drive x1) |
 | zu_lat_x1 | bit latch, transparent while WL is high (WLB = !WL), QN = !D | inverter at R* = 10 kOhm, write gate and feedback at 0.30 um |
+| zu_wcg_x1 | word clock gate, GCLK = CLK and the GATE level caught while CLK was low | inverters and NOR2 at R* = 10 kOhm, latch gate and feedback at 0.30 um |
+| zu_inv_x1 | inverter, Y = !A | R* = 10 kOhm at tt (drive x1) |
 | zu_end | tap and end slice, ntap1 to VDD and ptap1 to VSS | none |
 
 Their recipes are in cells/NAME/recipe.toml, and their LEF abstracts are committed in lef/. A recipe
@@ -114,7 +118,9 @@ lib`) and runs `signoff run signoff/zupitch.toml` whole. It then prints the open
 and the verdict line.
 
 `make block` takes the glue block zu_glue of block/ through OpenROAD-flow-scripts from RTL to its final
-GDS, with zu_rmux_x1 as the read-bypass mux and zu_end as the tap of every row. The final database,
+GDS, with zu_rmux_x1 as the read-bypass mux, zu_wcg_x1 as the write-clock gate, zu_inv_x1 as the
+complement of the bypass select, zu_lat_x1 as the write-data hold latches and zu_end as the tap of every
+row. The final database,
 GDS and netlist are copied to build/block, where the sign-off's routed check reads them. `python -m
 zupitch.blockreport` then reads the run and fails on a violation left by the detailed router, on a row
 that does not start and end with zu_end, and on a gap between two zu_end of a row wider than the tap
@@ -135,15 +141,19 @@ gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up 
 of the path that R0(m) predicts for the drawn widths. The bit latch's rows run `python -m
 zupitch.holdsnm` (hold noise margin, also in 30 mismatch samples at tt), `python -m zupitch.disturb`
 (storage node while a row's eight write bitlines switch) and `python -m zupitch.latchtime` (write pulse
-and the hold with WLB late) on its extracted netlist.
+and the hold with WLB late) on its extracted netlist. The word clock gate's row runs `python -m
+zupitch.glitch`, which switches GATE at 16 offsets around the falling edge of CLK and holds the largest
+rise of GCLK to 0.10 VDD.
 
-Three targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
+Several targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
 drawn checks of signoff/sweep.toml on them and scans them for shapes above Metal1. It then writes the
 table of their widths and smallest pins against the kit's cells to build/sweep/widths.rst with `python -m
 zupitch.widths`, and fails on a gate wider than its kit cell or with a smaller pin. `make compare` runs the worst-path bench on zu_rmux_x1
 and on the kit's sg13g2_a22oi_1, both extracted by `signoff extract`, at tt and ss, and writes the
 figures to build/compare. It then prints zu_rmux_x1 beside sg13g2_a22oi_1 from the committed Liberty
-files and the kit's of the same conditions.
+files and the kit's of the same conditions. `make latch-compare`, `make inv-compare` and `make wcg-compare` write
+zu_lat_x1, zu_inv_x1 and zu_wcg_x1 beside sg13g2_dlhq_1, sg13g2_inv_1 and sg13g2_lgcp_1 from the same
+Liberty files into doc/latch_liberty.rst, doc/inv_liberty.rst and doc/wcg_liberty.rst.
 
 `make block-control` runs the block's flow into build/block-control with the kit's sg13g2_a22oi_1 in
 place of zu_rmux_x1. `make block-report` then writes the routing, area and cell figures of both runs
@@ -155,7 +165,7 @@ The tree is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, stages, maze, views, cells, calib, spice, worstpath, char, seqchar, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, holdsnm, disturb, latchtime, latchstatic, bisect, cli |
+| src/zupitch/ | the package: logic, network, euler, sizing, template, stick, route, stages, maze, views, cells, calib, spice, worstpath, char, seqchar, gatechar, liberty, compare, scan, widths, pinaccess, blocksim, blockreport, holdsnm, disturb, glitch, latchtime, latchstatic, bisect, cli |
 | klayout/ | zu_slice.rb, the slice drawer |
 | block/ | the glue block: ORFS configuration, SDC, tap and supply-grid scripts, rtl/ the glue, control/ the control run's mux, sim/ the bench and array model, report.tcl, and pin_access/ the pin-access script |
 | benches/ | SPICE benches of the calibration, the worst-path bench, the characteriser, zu_end's supply bench and the bit latch's benches |
