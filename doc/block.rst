@@ -141,9 +141,12 @@ signoff/pending. The roles are given below.
    * - WL and WLB of the hold latches
      - sg13g2_inv_1 and sg13g2_buf_1
      - zu_wld_x1 (release step 5)
+   * - Complement of the bypass select
+     - zu_inv_x1
+     - zu_inv_x1
    * - Write-clock gate
      - sg13g2_lgcp_1
-     - zu_wcg_x1 (release step 4)
+     - zu_wcg_x1 (not drawn yet)
    * - Predecoders of both address decoders, 8 each
      - sg13g2_nand2_1
      - zu_nand2_x1 (release step 5)
@@ -154,7 +157,8 @@ signoff/pending. The roles are given below.
      - the flow's own buffers
      - zu_wld_x2 and zu_wld_x1 (release step 5)
 
-The mux, the hold latches and the stand-ins are instantiated in the RTL, so synthesis keeps them. The
+The mux, the hold latches, the inverter of the bypass select and the stand-ins are instantiated in the
+RTL, so synthesis keeps them. The
 kit's sg13g2_a22oi_1 is on the block's list of cells not to use, so neither ABC nor the resizer puts the
 kit's AOI22 in place of zu_rmux_x1.
 

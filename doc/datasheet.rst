@@ -7,8 +7,10 @@ zupitch cell datasheet
 
 The library holds row cells on the kit's CoreSite, 3.78 um tall and a whole number of 0.48 um sites
 wide. Every gate is sized for a set worst-case path resistance R*, from the calibration of
-tech/calib/CORNER.toml. This release holds one gate, zu_rmux_x1, the bit latch zu_lat_x1 and the tap
-and end slice zu_end. The bit latch has a datasheet of its own, the zu_lat_x1 datasheet.
+tech/calib/CORNER.toml. This release holds two gates, zu_rmux_x1 and zu_inv_x1, the bit latch
+zu_lat_x1 and the tap and end slice zu_end. The bit latch and the inverter have datasheets of their
+own, the zu_lat_x1 datasheet and the zu_inv_x1 datasheet. The word clock gate zu_wcg_x1 is
+characterised on its schematic and not drawn yet, as the zu_wcg_x1 datasheet describes.
 
 2. Slice template
 =================

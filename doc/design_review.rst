@@ -269,3 +269,12 @@ several rows stay open.
        against a 16 s ceiling before its grids are fixed.
      - doc/ci_budget.rst gives T and P of every CI step and their sum. The macro's run time comes
        with release step 6.
+
+The review also found the plan's reason for a glitch-free clock gate wrong: the pass gate of a latch
+enabled from CLK opens before CLKB rises. It did not show a glitch, and the plan keeps the 14-device
+gate. ``python -m zupitch.glitch`` now measures the largest rise of GCLK at 16 offsets of GATE around
+the falling edge of CLK. On the schematic of zu_wcg_x1 it gave 56.8 mV at tt and 51.9 mV at ss against
+the limit of 0.10 VDD, and the fault wcg_enables_swapped (the latch open while CLK is high) lifts GCLK
+by the whole of VDD and fails it (tests/test_glitch.py). The bench becomes the spec row glitch_mv of
+the sign-off once zu_wcg_x1 is drawn (rows plan:cell:zu_wcg_x1, plan:spec:glitch_mv and
+plan:fault:wcg_enables_swapped).

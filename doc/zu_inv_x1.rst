@@ -38,8 +38,7 @@ smallest signal pin of sg13g2_inv_1 is its A pin of 0.104 um2.
 =========
 
 The cell is the recipe cells/zu_inv_x1/recipe.toml, the generator's inv gate sized with the tt
-calibration. It was drawn by ``zupitch cell zu_inv_x1 -o build/cells`` on the working tree after
-453f72e. The cell is 3 sites wide (1.44 um by 3.78 um, 5.443 um2), as wide as sg13g2_inv_1, and uses
+calibration. It was drawn by ``make views`` on a clean clone of commit e05539e. The cell is 3 sites wide (1.44 um by 3.78 um, 5.443 um2), as wide as sg13g2_inv_1, and uses
 poly and Metal1 only. The devices are given below.
 
 .. list-table::
@@ -66,9 +65,8 @@ pMOS width is rounded up to 0.01 um.
 
 The spec rows zu_inv_x1_pull_down and zu_inv_x1_pull_up of the sign-off hold the extracted worst paths
 within 0.90 to 1.10 of their prediction at tt and ss. The bench is that of zu_rmux_x1, with 100 fF on
-the output and a 20 ps input ramp. The figures below were measured on the working tree after 453f72e
-by ``python -m zupitch.worstpath zu_inv_x1 --corner CORNER --netlist build/extracted/zu_inv_x1.spice``
-on the netlist that ``signoff extract`` wrote. The simulated paths are given in section 5 beside the
+the output and a 20 ps input ramp. The figures below were measured by ``make inv-compare`` on a clean clone of
+commit e05539e, with ``python -m zupitch.worstpath`` on the netlist that ``signoff extract`` wrote. The simulated paths are given in section 5 beside the
 kit cell's.
 
 .. list-table::
@@ -98,16 +96,14 @@ kit cell's.
 4.2 Characterisation
 --------------------
 
-The timing and power tables were written by ``zupitch char build/inv --cells zu_inv_x1 --corners
-tt,ss`` on the working tree after 453f72e, from the same extracted netlist. They were written into a
-folder of their own, build/inv/lib, because the library's Liberty files do not hold the cell yet. The
-grids, thresholds and definitions are those of the library's gates, given in the zupitch cell
+The timing and power tables of lib/ were written by ``make views`` on a clean clone of commit e05539e,
+from the same extracted netlist. The grids, thresholds and definitions are those of the library's gates, given in the zupitch cell
 datasheet, section 3.5. One corner takes 49 arc runs and one leakage run, and the characterisation
-took 3.2 s a corner and 8.2 s in all on 8 cores. The Verilog model takes its path delays from the tt
+took 2.8 s at tt on 8 cores in that run. The Verilog model takes its path delays from the tt
 table at the point of the table below.
 
-The table below was written on the working tree after 453f72e by ``python -m zupitch.compare --gate
-zu_inv_x1 sg13g2_inv_1 --lib-dir build/inv/lib``, which is the last step of ``make inv-compare``.
+The table below was written by ``python -m zupitch.compare --gate zu_inv_x1 sg13g2_inv_1 --lib-dir
+lib``, the last step of ``make inv-compare``, in the same clone.
 
 .. include:: inv_liberty.rst
 
@@ -119,8 +115,8 @@ is slower, as section 5 explains.
 
 The kit's sg13g2_inv_1 has the same function and width. Its extracted netlist holds an nMOS of 0.74 um
 and a pMOS of 1.12 um, which fill the strips of the row template. Both cells were extracted by
-``signoff extract`` and run through the worst-path bench of section 4.1 on the working tree after
-453f72e. The kit cell was run with ``--stick none --function '!A'``, because it has no prediction.
+``signoff extract`` and run through the worst-path bench of section 4.1 by ``make inv-compare`` on a
+clean clone of commit e05539e. The kit cell was run with ``--stick none --function '!A'``, because it has no prediction.
 
 zu_inv_x1 is slower than sg13g2_inv_1 by design. Drive x1 is set for supply current and not to match
 the kit, and each path of the cell is sized for 10 kOhm, about two and a half times the kit cell's.
@@ -161,11 +157,6 @@ of each delay is set by the input edge, which is the same for both cells.
 6. Open items
 =============
 
-The items below are open.
-
-- The sign-off configuration does not list zu_inv_x1 yet. Its drawn checks (drc, abutment, lvs, pex,
-  lef, original), logic, liberty, arcs and its worst-path spec rows have not judged the cell. The
-  extraction of sections 4 and 5 came from a configuration that lists zu_inv_x1 and zu_end alone.
-- The library's Liberty files do not hold the cell until it is characterised with the library.
-- The zero-delay model is not yet compared with the kit's model of sg13g2_inv_1 in the Icarus test.
-- ``make pinaccess`` has not placed the cell yet.
+No item of the cell is open. The drawn checks, logic, liberty, arcs, its worst-path spec rows and
+``make pinaccess`` run in CI, and tests/test_icarus.py compares its zero-delay model with the kit's
+model of sg13g2_inv_1 for both input values.

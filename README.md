@@ -4,8 +4,9 @@ zupitch builds pitch-matched latch-array register files for the IHP SG13G2 proce
 cells that they are tiled from. Every static gate is sized for a set worst-case path resistance R*
 instead of minimum delay, so that the supply current peaks of the array stay low next to a receiver's
 LO chain. This release holds the sizing core, the generator of single-stage gates and stage lists,
-the library cells zu_rmux_x1, zu_lat_x1, zu_wcg_x1, zu_inv_x1 and zu_end with their timing views, and
-the routed glue block that places them.
+the library cells zu_rmux_x1, zu_lat_x1, zu_inv_x1 and zu_end with their timing views, and the routed
+glue block that places them. The word clock gate zu_wcg_x1 is characterised on its schematic and is not
+drawn yet.
 
 ## 1. Set-up
 
@@ -99,7 +100,6 @@ The library of this release holds the cells below. All are row cells on CoreSite
 |------|----------|--------|
 | zu_rmux_x1 | Y = !(A1·A2 + B1·B2), the first level of the read tree | R* = 10 kOhm at tt (drive x1) |
 | zu_lat_x1 | bit latch, transparent while WL is high (WLB = !WL), QN = !D | inverter at R* = 10 kOhm, write gate and feedback at 0.30 um |
-| zu_wcg_x1 | word clock gate, GCLK = CLK and the GATE level caught while CLK was low | inverters and NOR2 at R* = 10 kOhm, latch gate and feedback at 0.30 um |
 | zu_inv_x1 | inverter, Y = !A | R* = 10 kOhm at tt (drive x1) |
 | zu_end | tap and end slice, ntap1 to VDD and ptap1 to VSS | none |
 
@@ -118,9 +118,8 @@ lib`) and runs `signoff run signoff/zupitch.toml` whole. It then prints the open
 and the verdict line.
 
 `make block` takes the glue block zu_glue of block/ through OpenROAD-flow-scripts from RTL to its final
-GDS, with zu_rmux_x1 as the read-bypass mux, zu_wcg_x1 as the write-clock gate, zu_inv_x1 as the
-complement of the bypass select, zu_lat_x1 as the write-data hold latches and zu_end as the tap of every
-row. The final database,
+GDS, with zu_rmux_x1 as the read-bypass mux, zu_inv_x1 as the complement of the bypass select,
+zu_lat_x1 as the write-data hold latches and zu_end as the tap of every row. The final database,
 GDS and netlist are copied to build/block, where the sign-off's routed check reads them. `python -m
 zupitch.blockreport` then reads the run and fails on a violation left by the detailed router, on a row
 that does not start and end with zu_end, and on a gap between two zu_end of a row wider than the tap
@@ -141,9 +140,9 @@ gate's extracted netlist at tt and ss, and hold its worst pull-down and pull-up 
 of the path that R0(m) predicts for the drawn widths. The bit latch's rows run `python -m
 zupitch.holdsnm` (hold noise margin, also in 30 mismatch samples at tt), `python -m zupitch.disturb`
 (storage node while a row's eight write bitlines switch) and `python -m zupitch.latchtime` (write pulse
-and the hold with WLB late) on its extracted netlist. The word clock gate's row runs `python -m
-zupitch.glitch`, which switches GATE at 16 offsets around the falling edge of CLK and holds the largest
-rise of GCLK to 0.10 VDD.
+and the hold with WLB late) on its extracted netlist. `python -m zupitch.glitch` switches GATE of the
+word clock gate at 16 offsets around the falling edge of CLK and measures the largest rise of GCLK
+against 0.10 VDD. It runs in the unit tests on the schematic until zu_wcg_x1 is drawn.
 
 Several targets are not part of CI. `make sweep` draws every gate of the generator at several R*, runs the
 drawn checks of signoff/sweep.toml on them and scans them for shapes above Metal1. It then writes the
@@ -151,9 +150,10 @@ table of their widths and smallest pins against the kit's cells to build/sweep/w
 zupitch.widths`, and fails on a gate wider than its kit cell or with a smaller pin. `make compare` runs the worst-path bench on zu_rmux_x1
 and on the kit's sg13g2_a22oi_1, both extracted by `signoff extract`, at tt and ss, and writes the
 figures to build/compare. It then prints zu_rmux_x1 beside sg13g2_a22oi_1 from the committed Liberty
-files and the kit's of the same conditions. `make latch-compare`, `make inv-compare` and `make wcg-compare` write
-zu_lat_x1, zu_inv_x1 and zu_wcg_x1 beside sg13g2_dlhq_1, sg13g2_inv_1 and sg13g2_lgcp_1 from the same
-Liberty files into doc/latch_liberty.rst, doc/inv_liberty.rst and doc/wcg_liberty.rst.
+files and the kit's of the same conditions. `make latch-compare` and `make inv-compare` write zu_lat_x1
+and zu_inv_x1 beside sg13g2_dlhq_1 and sg13g2_inv_1 from the same Liberty files into
+doc/latch_liberty.rst and doc/inv_liberty.rst. `make wcg-compare` does the same for zu_wcg_x1 and
+sg13g2_lgcp_1 into doc/wcg_liberty.rst once the committed Liberty files hold the clock gate.
 
 `make block-control` runs the block's flow into build/block-control with the kit's sg13g2_a22oi_1 in
 place of zu_rmux_x1. `make block-report` then writes the routing, area and cell figures of both runs
