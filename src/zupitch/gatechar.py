@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zupitch import calib, cells, char, latchstatic, latchtime, seqchar, spice, worstpath
-from zupitch.bisect import STEPS, bisect
+from zupitch.bisect import STEPS
 from zupitch.errors import InputError, ToolError
 from zupitch.units import parse_value
 
@@ -170,18 +170,15 @@ def constraint(bench, sim, run_dir, kind, direction, enable_slew, clock_slew, st
     """Bisected bound of one constraint at one grid point, in ns, from its own run folder."""
     run_dir = Path(run_dir)
     rule = rule_of(kind, direction)
-    failing, working = seqchar.ends(kind, enable_slew, clock_slew)
     label = (f"{bench.cell} {bench.corner} {kind}, enable {direction.label}, slews {enable_slew:g} and "
              f"{clock_slew:g} ns")
-    try:
-        reference_ns = None
-        if rule.reference is not None:
-            reference_ns = reference_time(bench, sim, run_dir / "reference", kind, direction, enable_slew,
-                                          clock_slew)
-        return bisect(trial(bench, sim, run_dir, kind, direction, enable_slew, clock_slew, reference_ns),
-                      failing, working, steps)
-    except ToolError as exc:
-        raise ToolError(f"{label}: {exc.args[0]}", log=exc.log or run_dir / "char_check.log") from None
+    reference = None
+    if rule.reference is not None:
+        def reference():
+            return reference_time(bench, sim, run_dir / "reference", kind, direction, enable_slew, clock_slew)
+    return seqchar.bisected(label, run_dir, seqchar.ends(kind, enable_slew, clock_slew), reference,
+                            lambda reference_ns: trial(bench, sim, run_dir, kind, direction, enable_slew,
+                                                       clock_slew, reference_ns), steps)
 
 
 # ----------------------------------------------------------------------------------------------

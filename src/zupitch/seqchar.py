@@ -369,20 +369,27 @@ def ends(kind, data_slew, enable_slew):
     raise InputError(f"constraint {kind!r}: not setup, hold or width")
 
 
+def bisected(label, run_dir, bounds, reference, trial_of, steps):
+    """Bisection of one constraint from its reference run, if any, with the label on every failure.
+    reference gives the reference time in ns or is None, and trial_of makes the trial for that time."""
+    try:
+        reference_ns = reference() if reference is not None else None
+        return bisect(trial_of(reference_ns), *bounds, steps)
+    except ToolError as exc:
+        raise ToolError(f"{label}: {exc.args[0]}", log=exc.log or run_dir / "char_check.log") from None
+
+
 def constraint(bench, sim, run_dir, kind, direction, data_slew, enable_slew, steps=STEPS):
     """Bisected bound of one constraint at one grid point, in ns, from its own run folder."""
     run_dir = Path(run_dir)
-    failing, working = ends(kind, data_slew, enable_slew)
     label = f"{bench.cell} {bench.corner} {kind}, data {direction.label}, slews {data_slew:g} and {enable_slew:g} ns"
-    try:
-        reference_ns = None
-        if kind != "hold":
-            reference_ns = reference_delay(bench, sim, run_dir / "reference", kind, direction, data_slew,
-                                           enable_slew)
-        return bisect(trial(bench, sim, run_dir, kind, direction, data_slew, enable_slew, reference_ns),
-                      failing, working, steps)
-    except ToolError as exc:
-        raise ToolError(f"{label}: {exc.args[0]}", log=exc.log or run_dir / "char_check.log") from None
+    reference = None
+    if kind != "hold":
+        def reference():
+            return reference_delay(bench, sim, run_dir / "reference", kind, direction, data_slew, enable_slew)
+    return bisected(label, run_dir, ends(kind, data_slew, enable_slew), reference,
+                    lambda reference_ns: trial(bench, sim, run_dir, kind, direction, data_slew, enable_slew,
+                                               reference_ns), steps)
 
 
 # ----------------------------------------------------------------------------------------------
