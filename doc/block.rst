@@ -212,13 +212,19 @@ sg13g2_decap_8 although they hold devices, which would fail LVS.
 6.1 Sign-off
 ------------
 
-``signoff run signoff/zupitch.toml --only routed`` on the block of ``make block`` on commit 5bcc76d,
-with zu_lat_x1 as the hold latches, found no DRC violation in the kit's KLayout deck, matched 1422
-devices in LVS, and found zu_rmux_x1, zu_lat_x1 and zu_end used as now drawn. The sign-off does not
-judge the block's timing, antennas or density. The flow's timing report of the same run gives a worst setup slack of
-1.06 ns and a worst hold slack of 0.16 ns at the 5.0 ns period on the typical corner. The worst hold
-path ends at the D pin of a hold latch and carries the 64 ps of hold uncertainty on WL. The flow's
-antenna check found no violation. Metal density and fill are not checked.
+The sign-off's routed check in the CI run on a clean clone of commit d900f22, on the block of ``make
+block`` with zu_lat_x1 as the hold latches and zu_inv_x1 as the inverter of the bypass select, found no
+DRC violation in the kit's KLayout deck, matched 1420 devices in LVS, and found zu_rmux_x1, zu_lat_x1,
+zu_inv_x1 and zu_end used as now drawn. The sign-off does not judge the block's timing, antennas or
+density. The flow's timing report of the same run gives a worst setup slack of 1.06 ns and a worst
+hold slack of 0.19 ns at the 5.0 ns period on the typical corner, with the 64 ps of hold uncertainty on
+the WL pins of the hold latches. The flow's antenna check found no violation. Metal density and fill
+are not checked.
+
+Synthesis takes zu_inv_x1 for 24 further inverters of the glue besides the one instantiated for the
+bypass select, as the library offers it beside the kit's inverters, and 11 sg13g2_inv_1 and one
+sg13g2_inv_2 remain in the same run. The block then held 809 instances, detailed routing ended with no
+violation after four iterations, and the utilisation was 60.2%.
 
 6.2 Simulation
 --------------
@@ -229,8 +235,8 @@ every word, then writes address 3 with A5 and address 4 with 5A on the next edge
 then runs random writes and reads with new write data in every cycle, 4,000 cycles from seed 20261220.
 RDATA is compared with the reference 4.5 ns after each edge.
 
-The RTL and the routed netlist of section 6.1, both with zu_lat_x1 as the hold latches, each made
-2,006 writes and a read in every cycle, with no mismatch. The fault wdata_register_dropped removes the
+The RTL and the routed netlist of section 6.1 each made 2,006 writes and a read in every cycle, with no
+mismatch. The fault wdata_register_dropped removes the
 write-data register, and the RTL run then mismatches on every read.
 
 The array model takes WE and WDATA 1 ps late, which stands for the hold time of the real array. The hold
@@ -253,7 +259,8 @@ judges the logic.
 The figures below come from ``make block`` and ``make block-control`` on 8 cores on commit 5bcc76d, with
 zu_lat_x1 as the hold latches in both, read by ``make block-report``. The control run is the same block with the kit's
 sg13g2_a22oi_1 as the bypass mux, and zu_rmux_x1 is left out of its synthesis. Both runs routed to no
-violation in four iterations, and the block's wire is 3% shorter than the control's.
+violation in four iterations, and the block's wire is 3% shorter than the control's. Both runs predate
+zu_inv_x1, and section 6.1 gives the block's figures with it.
 
 The floorplan is sized for 40% of the synthesised netlist. The tie cells and the zu_end of the tap script
 are added after it, and the buffers of placement and of the clock tree after that, which gives the

@@ -213,3 +213,62 @@ the ORFS block 143 s against 6 minutes and the whole sign-off 140 s against 25 m
 run has no bound of its own in the plan, and it takes 5 to 6 minutes. The whole run takes 17 minutes on
 8 cores and 35 minutes on 2, against 60 minutes. The macro is not built yet, so its bound of 3 minutes
 stays an estimate until its release measures it.
+
+8. Run of commit d900f22
+========================
+
+The table below gives the steps of ``bash .ci/run`` on a clean clone of commit d900f22 with 8 cores,
+an empty HOME and the locked limits beside it. The clock-gate characterisation and the glitch bench add
+unit tests that run ngspice on the schematic of zu_wcg_x1, and zu_inv_x1 adds one cell to the drawing,
+the pin access, the characterisation and the sign-off. Another process that tried placements of
+zu_wcg_x1 ran on up to four of the cores during this run, so its times are high. P is taken as in
+section 2, and the 2-core run was not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - T, 8 cores
+     - P
+     - T + 3P
+   * - Install (venv and pip)
+     - 21 s
+     - 0
+     - 21 s
+   * - Unit tests (1,477 cases and 4 listed misses)
+     - 157 s
+     - 157 s
+     - 628 s
+   * - Cell drawing and scan
+     - 27 s
+     - 0
+     - 27 s
+   * - Pin access
+     - 293 s
+     - 0
+     - 293 s
+   * - Routed block, detailed routing 51 s
+     - 186 s
+     - 51 s
+     - 339 s
+   * - Block simulation
+     - 2 s
+     - 0
+     - 2 s
+   * - Extraction and characterisation
+     - 309 s
+     - 309 s
+     - 1,236 s
+   * - ``signoff run`` whole
+     - 211 s
+     - 211 s
+     - 844 s
+   * - Whole CI
+     - 1,208 s
+     -
+     - 3,392 s
+
+The sum of T + 3P is 3,392 s, about 57 minutes, against the 60 minutes of the plan. The unit tests
+grew from 97 s to 157 s and the characterisation from 259 s to 309 s since section 2. The margin is
+208 s, so the cells of the next steps need fewer characterisation runs or lighter unit tests than
+these.
