@@ -175,10 +175,12 @@ long setup or pulse. A hold works when QN never leaves a band of 10% of VDD arou
 ends there. This is the criterion of the skewed-hold bench, so the two holds can be compared. The pulse
 width is the greater of the two data edges at each WL slew.
 
-Leakage is given for the four holding states, both stored values with D at both levels. Pin capacitance
-is the charge over the swing at a slew of 0.174 ns, for D with the latch open and for the enables as
-the mean over both stored values. The Verilog model carries the path delays and the setup, hold and
-width checks of the tt Liberty at slews of 0.0966 ns and a load of 0.0234 pF.
+Leakage is the static power from VDD alone in the four holding states, both stored values with D at both
+levels. The current that D drives through the off pass gate while it differs from the stored value, and
+the gate current of WLB, are not included. Pin capacitance is the charge over the swing at a slew of
+0.174 ns, for D with the latch open and for the enables as the mean over both stored values. The Verilog
+model carries the path delays and the setup, hold and width checks of the tt Liberty at slews of
+0.0966 ns and a load of 0.0234 pF.
 
 One corner takes 712 ngspice runs. Setup takes 270, hold 252, pulse width 90, the output arcs 98 and
 leakage and capacitance 2. ``make views`` on commit 6816c27 with 8 cores characterised the cell in
@@ -272,9 +274,9 @@ points of both cells' constraint tables, so setup, hold and pulse width are inte
 .. include:: latch_liberty.rst
 
 zu_lat_x1 takes a third of the kit cell's area, about a seventh of its energy and less than a sixth of
-its leakage, with the same delay from WL and a shorter delay from D, because it has no input or output
-buffer. Its setup is 18 ps longer at tt and 6 ps shorter at ss, and its hold is more negative. Its D pin loads the write bitline with nearly twice
-the kit cell's capacitance while the latch is open.
+its leakage from VDD, with the same delay from WL and a shorter delay from D, because it has no input or
+output buffer. Its setup is 18 ps longer at tt and 6 ps shorter at ss, and its hold is more negative.
+Its D pin loads the write bitline with nearly twice the kit cell's capacitance while the latch is open.
 
 8. Bit pitch
 ============
